@@ -1,36 +1,53 @@
 # Athlix modulator
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+CONFIGS := signoff/athlix.toml signoff/athlix_gm_core.toml
 CONFIG := signoff/athlix.toml
-BENCHES := function supply hd3 cmfb wakeup
+BENCHES := function supply hd3 cmfb wakeup overrange cmp_offset
 BENCH ?= function
 CORNER ?= tt
+GDS := build/gds/athlix_gm_core.gds
 export PYTHONPATH := $(CURDIR)/scripts
 
-.PHONY: setup test typical sim signoff pending sweep-hd3 noise headroom transfer records
+.PHONY: setup test layout layout-rules layout-plot typical sim signoff pending sweep-hd3 noise \
+	headroom transfer crossings records
 
 # Python packages for the measurements, tests and plots
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Measurement and ideal-loop tests, and the HD3 bench's floor
+# Measurement, ideal-loop, layout-rule and HD3-floor tests
 test: setup
 	$(PYTHON) -m pytest -q
 
+# The drawn core, from its klayout.db script
+layout: $(GDS)
+
+$(GDS): layout/athlix_gm_core.py
+	$(PYTHON_EXE) layout/athlix_gm_core.py
+
+# Own measurement of two of the kit's rules on the drawn core, and its picture
+layout-rules: layout setup
+	$(PYTHON) -m athlix.layout_rules $(GDS) --cell athlix_gm_core --out doc/records/layout_rules.csv
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+
 # Every bench at the typical corner and the results table
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	$(PYTHON) scripts/results_table.py $(BENCHES)
 
 # One bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The whole sign-off run, as CI runs it
-signoff:
-	signoff run $(CONFIG)
+# The whole sign-off run on every configuration, as CI runs it
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -48,4 +65,7 @@ headroom: setup
 transfer: setup
 	$(PYTHON) scripts/record_transfer.py
 
-records: sweep-hd3 noise headroom transfer
+crossings: setup layout
+	$(PYTHON) scripts/record_crossings.py
+
+records: sweep-hd3 noise headroom transfer crossings layout-rules

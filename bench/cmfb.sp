@@ -36,7 +36,7 @@ rsp cmi inp 1k
 rsn cmi inn 1k
 
 * loop 1: first integrator from its parts, cut at cmc
-xcore1 inp inn v1p v1n cmcb vbn vbnc vbp vbpc vsqa vsqb pre vdd 0 athlix_gm_core
+xcore1 inp inn v1p v1n cmcb vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_gm_core
 xcmfb1 v1p v1n vcm cmca vbn en vdd 0 athlix_gm_cmfb
 xc1a v1p v1n cap_cmim w=30u l=30u
 xc1b v1p v1n cap_cmim w=30u l=30u
@@ -57,7 +57,7 @@ vbrk2 ya yb dc 0 ac 0
 ibrk2 0 ya dc 0 ac 0
 
 * real loads: DAC on both integrators, comparator on the second
-xdac q qb vbn vbnc v1p v1n v2p v2n 0 athlix_dac
+xdac q qb vbn vbnc v1p v1n v2p v2n en vdd 0 athlix_dac
 xcmp v2p v2n clk en cq cqb vdd 0 athlix_cmp
 
 .control

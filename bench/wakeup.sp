@@ -13,24 +13,27 @@ athlix wakeup from enable
 .include ../netlist/athlix_lsdn.spice
 .include ../netlist/athlix_bias.spice
 .include ../netlist/athlix_dsm.spice
+.include drivers.spice
 .param vdd=3.3 vddl=1.2 period=976.5625n
 
-* supplies
+* supplies; the drivers have their own
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
+vdrv vdrv 0 {vdd}
 
-* clock and enable, 1 ns edges
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n {period/2-1n} {period})
-ven en 0 pwl(0 0 1u 0 1.001u {vdd} 21u {vdd} 21.001u 0 21.3u 0 21.301u {vdd} 42u {vdd})
+* clock and enable through inverter pairs
+vclk clks 0 pulse(0 {vdd} 0.5u 1n 1n {period/2-1n} {period})
+xdclk clks clkb clk vdrv 0 bench_driver
+vens ens 0 pwl(0 0 1u 0 1.001u {vdd} 21u {vdd} 21.001u 0 21.3u 0 21.301u {vdd} 42u {vdd})
+xden ens enb en vdrv 0 bench_driver
 
-* 5 uA references: PMOS mirrors from vdd, switched with en
-eenb enbb 0 vdd en 1
+* 5 uA references: PMOS mirrors from vdd, switched by the driven enable
 iref0 rr 0 pwl(0 0 1u 0 1.001u 10u 21u 10u 21.001u 0 21.3u 0 21.301u 10u)
 xr0 rr rr vdd vdd sg13_hv_pmos w=40u l=5u
 xra roa rr vdd vdd sg13_hv_pmos w=20u l=5u
-xrsa roa enbb irefa vdd sg13_hv_pmos w=4u l=0.5u
+xrsa roa enb irefa vdd sg13_hv_pmos w=4u l=0.5u
 xrb rob rr vdd vdd sg13_hv_pmos w=20u l=5u
-xrsb rob enbb irefb vdd sg13_hv_pmos w=4u l=0.5u
+xrsb rob enb irefb vdd sg13_hv_pmos w=4u l=0.5u
 
 * inputs through 1 kOhm per side
 vcmi cmi 0 2.1
@@ -48,36 +51,34 @@ xb inpb innb clk en irefb doutb clk_lb en_lb vdd vddl 0 athlix_dsm
 cla douta 0 10f
 clb doutb 0 10f
 
-* Give every node 1 TOhm to ground: in power-down at -40 C leakage alone holds some nodes, and
-* the operating point does not converge without it. It adds well under 1 nA to the supply.
-.option rshunt=1e12
-
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=20
 save v(xa.vbn) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
 + v(xa.v1p) v(xa.v1n) v(xa.v2p) v(xa.v2n) v(xa.xint1.cmc)
 + v(xa.xint1.xcore.g1a) v(xa.xint1.xcore.g2a) v(xa.xint1.xcore.g1b) v(xa.xint1.xcore.g2b)
 + v(xb.vbn) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
 + v(xb.v1p) v(xb.v1n) v(xb.v2p) v(xb.v2n) v(xb.xint1.cmc)
 + v(xb.xint1.xcore.g1a) v(xb.xint1.xcore.g2a) v(xb.xint1.xcore.g1b) v(xb.xint1.xcore.g2b)
-tran 5n 41.4u 0 5n
+tran 5n 41.4u 0 10n
 
-* integrator common modes
+* integrator common modes and the first loop's control node, judged by their moving average
 let cm1a = (v(xa.v1p)+v(xa.v1n))/2
 let cm2a = (v(xa.v2p)+v(xa.v2n))/2
+let cmca = v(xa.xint1.cmc)
 let cm1b = (v(xb.v1p)+v(xb.v1n))/2
 let cm2b = (v(xb.v2p)+v(xb.v2n))/2
+let cmcb = v(xb.xint1.cmc)
 
 * write both enables' records
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat v(xa.vbn) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
-+ cm1a cm2a v(xa.xint1.cmc)
++ cm1a cm2a cmca
 + v(xa.xint1.xcore.g1a) v(xa.xint1.xcore.g2a) v(xa.xint1.xcore.g1b) v(xa.xint1.xcore.g2b)
 + v(xb.vbn) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
-+ cm1b cm2b v(xb.xint1.cmc)
++ cm1b cm2b cmcb
 + v(xb.xint1.xcore.g1a) v(xb.xint1.xcore.g2a) v(xb.xint1.xcore.g1b) v(xb.xint1.xcore.g2b)
 shell cp wakeup.dat wakeup2.dat
 echo "t_en = 1.0005e-06" > wakeup.env

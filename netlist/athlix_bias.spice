@@ -35,16 +35,18 @@ xrv2 vcm vss vss rhigh w=0.5u l=110u
 
 * replica levels of the square-root gates during pre, at ten times the quiescent diode current
 * so that they pull the large gates down within the pulse; pulled to vdd between pulses
-xrra vdd ra vdd rppd w=1u l=14.4u
+xrra vdd ra vdd rppd w=1u l=12.3u
 xdra vsqa vsqa ra ra sg13_hv_pmos w=220u l=5u
 xnra vsqa pre ka vss sg13_hv_nmos w=20u l=0.5u
 xkra ka vbn vss vss sg13_hv_nmos w=50u l=5u
 xura vsqa pre vdd vdd sg13_hv_pmos w=1u l=0.5u
-xrrb vdd rb vdd rppd w=1u l=16.2u
+xrrb vdd rb vdd rppd w=1u l=8.26u
 xdrb vsqb vsqb rb rb sg13_hv_pmos w=220u l=5u
 xnrb vsqb pre kb vss sg13_hv_nmos w=20u l=0.5u
-xkrb kb vbn vss vss sg13_hv_nmos w=35u l=5u
+xkrb kb vbn vss vss sg13_hv_nmos w=50u l=5u
 xurb vsqb pre vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpka ka enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpkb kb enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * pre pulse of about 1.8 us: 1.5 uA from vbp charges 1 pF, so the pulse follows the reference,
 * not the temperature of a resistor, and it outlasts the bias lines' start so that the replicas

@@ -6,48 +6,41 @@ xenbn enb en vss vss sg13_hv_nmos w=0.3u l=0.45u
 xenbp enb en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
 * Synchronise en to the falling clk edge (master open while clk is high, slave while low), so the
-* gated clock starts and stops with whole pulses only. Every gate that clk reaches keeps its static
-* input next to the output, and each reset gate is disabled by the state it resets, so a running clk
-* draws nothing from vdd in power-down. Minimum devices throughout, as nothing here is timed.
+* gated clock starts with whole pulses only. Only the sets are clocked. en low resets both latches
+* by itself, so they reach the power-down state with the clock running, stopped high or stopped low.
+* en falling while clk is high therefore ends that ck pulse early, but q and qb are forced by the
+* same edge and the cut decision never reaches them. Every gate that clk reaches keeps its static
+* input next to the output, so a running clk draws nothing from vdd in power-down. Minimum devices
+* throughout, as nothing here is timed.
 
-* master set and reset, active low
+* master set, active low
 xmsn1 msn en msm vss sg13_hv_nmos w=0.3u l=0.45u
 xmsn2 msm clk vss vss sg13_hv_nmos w=0.3u l=0.45u
 xmsp1 msn en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xmsp2 msn clk vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xmrn1 mrn m mrm1 vss sg13_hv_nmos w=0.3u l=0.45u
-xmrn2 mrm1 enb mrm2 vss sg13_hv_nmos w=0.3u l=0.45u
-xmrn3 mrm2 clk vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmrp1 mrn m vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xmrp2 mrn enb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xmrp3 mrn clk vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
-* master latch
+* master latch, reset by en low
 xman1 m msn mam vss sg13_hv_nmos w=0.3u l=0.45u
 xman2 mam mb vss vss sg13_hv_nmos w=0.3u l=0.45u
 xmap1 m msn vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xmap2 m mb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xmbn1 mb mrn mbm vss sg13_hv_nmos w=0.3u l=0.45u
+* xmbn1 and xmbp1 take en in place of a clocked reset gate, so the master resets without a clock edge
+xmbn1 mb en mbm vss sg13_hv_nmos w=0.3u l=0.45u
 xmbn2 mbm m vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmbp1 mb mrn vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xmbp1 mb en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xmbp2 mb m vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
-* slave set and reset, active high
+* slave set, active high
 xssn1 ss clk vss vss sg13_hv_nmos w=0.3u l=0.45u
 xssn2 ss mb vss vss sg13_hv_nmos w=0.3u l=0.45u
 xssp1 ssm mb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 xssp2 ss clk ssm vdd sg13_hv_pmos w=0.6u l=0.4u
-xsrn1 sr clk vss vss sg13_hv_nmos w=0.3u l=0.45u
-xsrn2 sr m vss vss sg13_hv_nmos w=0.3u l=0.45u
-xsrn3 sr enqb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xsrp1 srm1 enqb vdd vdd sg13_hv_pmos w=0.9u l=0.4u
-xsrp2 srm2 m srm1 vdd sg13_hv_pmos w=0.9u l=0.4u
-xsrp3 sr clk srm2 vdd sg13_hv_pmos w=0.9u l=0.4u
 
-* slave latch
-xsqn1 enq sr vss vss sg13_hv_nmos w=0.3u l=0.45u
+* slave latch, reset by en low
+* xsqn1 and xsqp1 take enb in place of a clocked reset gate, so the slave resets without a clock edge
+xsqn1 enq enb vss vss sg13_hv_nmos w=0.3u l=0.45u
 xsqn2 enq enqb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xsqp1 sqm sr vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+xsqp1 sqm enb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 xsqp2 enq enqb sqm vdd sg13_hv_pmos w=0.6u l=0.4u
 xsbn1 enqb ss vss vss sg13_hv_nmos w=0.3u l=0.45u
 xsbn2 enqb enq vss vss sg13_hv_nmos w=0.3u l=0.45u
@@ -65,6 +58,10 @@ xckp ck ckb vdd vdd sg13_hv_pmos w=2u l=0.4u
 
 * StrongARM tail
 xtail tail ck vss vss sg13_hv_nmos w=2u l=0.45u
+* Holds the tail at vss in power-down, where it would otherwise float. The pair is then off only
+* because athlix_int2 pulls its outputs, these inputs, to vss with the same en. Inputs held near
+* mid-supply in power-down would draw through the pair and the reset switches.
+xtpd tail enb vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * input pair
 * 4 um2 each puts the pair's threshold mismatch near 5 mV (1 sigma), half the offset budget

@@ -5,7 +5,7 @@ xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd vss athlix_bias
 xint1 inp inn v1p v1n vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd vss athlix_int1
 xint2 v1p v1n v2p v2n vcm vbn vbnc vbp vbpc pre en vdd vss athlix_int2
 xcmp v2p v2n clk en q qb vdd vss athlix_cmp
-xdac q qb vbn vbnc v1p v1n v2p v2n vss athlix_dac
+xdac q qb vbn vbnc v1p v1n v2p v2n en vdd vss athlix_dac
 
 * level shifters to the 1.2 V logic
 xlsd q dout vddl vss athlix_lsdn

@@ -18,10 +18,14 @@ xdx x x vdd vdd sg13_hv_pmos w=8u l=2u
 xmx cmc x vdd vdd sg13_hv_pmos w=8u l=2u
 xkc cmc vbn vss vss sg13_hv_nmos w=2u l=5u
 
-* power-down: cmc to vss
+* power-down: cmc, the sense sources and the integrator outputs to vss
 xien enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
 xiep enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
 xpd cmc enb vss vss sg13_hv_nmos w=1u l=0.5u
+xps1 s1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xps2 s2 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpop outp enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpon outn enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire loads
 cws1 s1 vss 5f

@@ -1,17 +1,22 @@
 * athlix_gm_core square-root linearised transconductor
-* Two halves after Popa, CMOS transconductor with extended linearity range, sections 2 and 3.
-* Half B takes the inputs swapped, so the residual odd-order error of the halves cancels while the
-* outputs differ by K0 (dVA - dVB) vid. Half B runs at 0.7 of half A's tail, the point of the
-* recorded HD3 sweep whose worst corner is best (doc/records/hd3_sweep_fine.csv). Half B, the
-* subtracting one, saturates first, so beyond full scale the transfer flattens and never folds back.
+* Two equal halves after Popa, CMOS transconductor with extended linearity range, sections 2 and 3.
+* Half B takes the inputs swapped. Both halves run the same tail current IP through the same pair
+* K0, so IPA K0A = IPB K0B holds exactly and the mobility terms of the two halves cancel; the output
+* is K0 (dVA - dVB) vid, set by the two shift resistors alone. The point, shift A 32 um and shift B
+* 21.5 um, is the equal-halves point of the recorded sweep (doc/records/hd3_sweep.csv) with the most
+* HD3 margin at its worst corner among those of equal gm1 and noise; unequal tails lost 13 dB or
+* more of HD3 there. Past full scale the slope rises (1.38 to 1.6 uS at tt near 1.0 V) until both
+* pairs steer fully, near 1.2 V at tt, 1.1 V at ss_cold and 1.4 V at ff_hot, where the output clips
+* at 1.41, 1.81 and 1.04 times the first DAC current (doc/records/transfer.csv). The transfer never
+* falls back, but the loop overloads from about 0.82 V at tt and 0.63 V at ss_cold.
 * Each square-root circuit is a voltage-translinear loop: the diode's source sits dV below vdd on the
 * shift resistor, the shifted device's source at vdd, so Ishift - Icopy = sqrt(2 K0) dV sqrt(I).
-.subckt athlix_gm_core inp inn outp outn cmc vbn vbnc vbp vbpc vsqa vsqb pre vdd vss
+.subckt athlix_gm_core inp inn outp outn cmc vbn vbnc vbp vbpc vsqa vsqb pre en vdd vss
 
-* tails, 10 uA and 7 uA from the 1 uA/um mirror line; no cascode, because the pairs' sources
+* tails, 10 uA each from the 1 uA/um mirror line; no cascode, because the pairs' sources
 * sit only 0.55 V up at ss_cold and the tail's impedance matters little to a differential output
 xta sa vbn vss vss sg13_hv_nmos w=10u l=5u ng=10
-xtb sb vbn vss vss sg13_hv_nmos w=7u l=5u ng=7
+xtb sb vbn vss vss sg13_hv_nmos w=10u l=5u ng=10
 
 * pair A, K0 = 20 uA/V2 (Vov 0.7 V at 5 uA); 2120 um2 each for flicker and offset
 xp1a g1a inn sa vss sg13_hv_nmos w=20u l=106u
@@ -21,10 +26,10 @@ xp2a g2a inp sa vss sg13_hv_nmos w=20u l=106u
 xp1b g1b inp sb vss sg13_hv_nmos w=20u l=106u
 xp2b g2b inn sb vss sg13_hv_nmos w=20u l=106u
 
-* shift resistors carry the diodes and copies, 2 IP; dVA = 210 mV at 20 uA and dVB = 150 mV
-* at 14 uA set gm1 = 1.3 uS at tt
-xra vdd pa vdd rppd w=1u l=37.5u
-xrb vdd pb vdd rppd w=1u l=41u
+* shift resistors carry the diodes and copies, 2 IP = 20 uA; their difference sets gm1
+* (1.38 uS at tt, 1.83 uS at ss_cold: full scale plus a 3-sigma offset stays at 74% of the DAC)
+xra vdd pa vdd rppd w=1u l=32u
+xrb vdd pb vdd rppd w=1u l=21.5u
 
 * square-root diodes, K0 = 110 uA/V2 keeps Vov under 0.4 V at full scale
 xd1a g1a g1a pa pa sg13_hv_pmos w=66u l=15u
@@ -90,28 +95,24 @@ xwb2 g2b preb vsqb vdd sg13_hv_pmos w=8u l=0.5u
 * output short during precharge, so the integrator starts from zero
 xwo outp pre outn vss sg13_hv_nmos w=4u l=0.5u
 
-* wire loads
-cwsa sa vss 10f
-cwsb sb vss 10f
-cwpa pa vss 20f
-cwpb pb vss 20f
-cwg1a g1a vss 20f
-cwg2a g2a vss 20f
-cwg1b g1b vss 20f
-cwg2b g2b vss 20f
-cwsp sp vss 20f
-cwsn sn vss 20f
-cwfp fp vss 5f
-cwfn fn vss 5f
-cwdp dp vss 5f
-cwdn dn vss 5f
-cwdqp dqp vss 5f
-cwdqn dqn vss 5f
-cwbs bs vss 10f
-cwbc bc vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwccp ccp vss 5f
-cwccn ccn vss 5f
-cwpreb preb vss 5f
+* power-down: sink drains to vss, since sinks and cascodes are all off then
+xien enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
+xiep enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpfp fp enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpfn fn enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* power-down: pair sources, square-root gates and the copies' drains to vdd, sink bias diodes to
+* vss, so that no node rests on leakage alone; at -40 C the extracted core's power-down operating
+* point did not converge without them
+xusa sa en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xusb sb en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xug1a g1a en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xug2a g2a en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xug1b g1b en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xug2b g2b en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xusp sp en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xusn sn en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xdbs bs enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xdbc bc enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
 .ends

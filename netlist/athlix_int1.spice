@@ -1,6 +1,6 @@
 * athlix_int1 first integrator
 .subckt athlix_int1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd vss
-xcore inp inn outp outn cmc vbn vbnc vbp vbpc vsqa vsqb pre vdd vss athlix_gm_core
+xcore inp inn outp outn cmc vbn vbnc vbp vbpc vsqa vsqb pre en vdd vss athlix_gm_core
 xcmfb outp outn vcm cmc vbn en vdd vss athlix_gm_cmfb
 
 * C1 = 12.2 pF floating, nine 30 x 30 um units

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-# HD3 against pair overdrive and the tail ratio of the two halves
+# HD3 and input noise against the halves' current ratio and the shifts
 
-import re
 import sys
 import tempfile
 from pathlib import Path
+
+import numpy as np
 
 from athlix import MeasureError, record
 from athlix.cli import note, run
@@ -12,69 +13,92 @@ from athlix.spectrum import harmonics
 from athlix.waveform import read_wrdata
 
 CORE = record.ROOT / "netlist" / "athlix_gm_core.spice"
-BENCH = record.ROOT / "bench" / "hd3.sp"
+BIAS = record.ROOT / "netlist" / "athlix_bias.spice"
+HD3_BENCH = record.ROOT / "bench" / "hd3.sp"
+NOISE_BENCH = record.ROOT / "bench" / "records" / "noise_int1.sp"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-PAIR_SCALES = [0.5, 1.0, 2.0]
-TAIL_RATIOS = [0.6, 0.7, 0.8, 0.9, 1.0]
-SHIFTS_B = [41]
-NAME = "hd3_sweep"
+PAIR_LENGTH_UM = 106
+TAIL_FINGERS = 10
+SIGNAL_RMS = 0.4 / 2 / np.sqrt(2)
+
+# Replica resistor over shift resistor: the replica runs 50 uA against the shift's 20 uA, trimmed
+# for the replica diode's larger overdrive
+REPLICA_SHARE = 0.384
+
+# (IPB/IPA, shift A length, shift B length) in um; every point holds IPA K0A = IPB K0B
+POINTS = [
+    (1.0, 37.5, 30.0), (1.0, 37.5, 28.0), (1.0, 37.5, 27.0), (1.0, 37.5, 26.0),
+    (1.0, 45.0, 35.5), (1.0, 32.0, 21.5), (1.0, 22.0, 11.5),
+    (0.8, 37.5, 33.5), (0.8, 37.5, 31.3), (0.8, 37.5, 29.2),
+    (0.7, 37.5, 35.8), (0.7, 37.5, 33.5), (0.7, 37.5, 31.2),
+]
 
 
-def substitute(pattern, replace, text, count):
-    """Apply a substitution that must match exactly count times."""
-    text, found = re.subn(pattern, replace, text)
-    if found != count:
-        raise MeasureError(f"core netlist: '{pattern}' matched {found} times, not {count}")
-    return text
+def substitute(text, old, new):
+    """Replace one line that must be there exactly once."""
+    if text.count(old) != 1:
+        raise MeasureError(f"netlist: '{old}' found {text.count(old)} times, not once")
+    return text.replace(old, new)
 
 
-def variant(pair_scale, tail_ratio, shift_b):
-    """Return the core with both pairs' W/L scaled through L, tail B at tail_ratio of tail A's
-    10 uA, and half B's shift resistor at shift_b um."""
-    text = CORE.read_text()
-    text = substitute(r"(xp[12][ab] \S+ \S+ \S+ \S+ sg13_hv_nmos w=\S+) l=([0-9.]+)u",
-                      lambda match: f"{match[1]} l={float(match[2]) / pair_scale:.4g}u", text, 4)
-    text = substitute(r"(xrb vdd pb vdd rppd w=1u) l=[0-9.]+u",
-                      lambda match: f"{match[1]} l={shift_b:g}u", text, 1)
-    fingers = round(10 * tail_ratio)
-    if abs(fingers - 10 * tail_ratio) > 1e-9:
-        raise MeasureError(f"tail ratio {tail_ratio} is not a whole number of 1 um fingers")
-    text = substitute(r"(xtb sb vbn vss vss sg13_hv_nmos) w=\S+ l=5u ng=\d+",
-                      lambda match: f"{match[1]} w={fingers}u l=5u ng={fingers}", text, 1)
-    return text
+def variant(ratio, shift_a, shift_b):
+    """Return the core and bias with half B at ratio of half A's tail, pair B's K0 at 1/ratio of
+    pair A's (through its length), and the shift and replica resistors at the given lengths."""
+    fingers = round(TAIL_FINGERS * ratio)
+    if abs(fingers - TAIL_FINGERS * ratio) > 1e-9:
+        raise MeasureError(f"ratio {ratio} is not a whole number of 1 um tail fingers")
+    core = CORE.read_text()
+    core = substitute(core, "xtb sb vbn vss vss sg13_hv_nmos w=10u l=5u ng=10",
+                      f"xtb sb vbn vss vss sg13_hv_nmos w={fingers}u l=5u ng={fingers}")
+    length_b = PAIR_LENGTH_UM * ratio
+    core = substitute(core, "xp1b g1b inp sb vss sg13_hv_nmos w=20u l=106u",
+                      f"xp1b g1b inp sb vss sg13_hv_nmos w=20u l={length_b:.4g}u")
+    core = substitute(core, "xp2b g2b inn sb vss sg13_hv_nmos w=20u l=106u",
+                      f"xp2b g2b inn sb vss sg13_hv_nmos w=20u l={length_b:.4g}u")
+    current = CORE.read_text()
+    for name, node, length in (("xra", "pa", shift_a), ("xrb", "pb", shift_b)):
+        line = next(line for line in current.splitlines() if line.startswith(f"{name} "))
+        core = substitute(core, line, f"{name} vdd {node} vdd rppd w=1u l={length:g}u")
+    bias = BIAS.read_text()
+    for name, node, length in (("xrra", "ra", shift_a), ("xrrb", "rb", shift_b)):
+        line = next(line for line in bias.splitlines() if line.startswith(f"{name} "))
+        bias = substitute(bias, line, f"{name} vdd {node} vdd rppd w=1u l={REPLICA_SHARE * length:.3g}u")
+    return {"athlix_gm_core": core, "athlix_bias": bias}
 
 
 def one(case):
-    corner, pair_scale, tail_ratio, shift_b = case
+    corner, (ratio, shift_a, shift_b) = case
+    cells = variant(ratio, shift_a, shift_b)
+    name = f"{corner}_{ratio:g}_{shift_a:g}_{shift_b:g}"
+
+    # HD3, gain and offset
     folder = Path(tempfile.mkdtemp(prefix="hd3_sweep_"))
-    name = f"hd3_{corner}_{pair_scale:g}_{tail_ratio:g}_{shift_b:g}"
-    log = record.run_at(folder, name, record.deck_body(BENCH), corner,
-                        {"athlix_gm_core": variant(pair_scale, tail_ratio, shift_b)})
-    figures = record.spice.values(log, ["gm1_us", "offset_mv"])
+    log = record.run_at(folder, f"hd3_{name}", record.deck_body(HD3_BENCH), corner, cells)
+    figures = record.spice.values(log, ["gm1_us"])
     data = read_wrdata(folder / "hd3.dat")
     result = harmonics(data["time"], data["idiff"], 1e3, 2)
-    note(f"{name}: hd3 {result.hd3_dbc:.1f} dBc, gm1 {figures['gm1_us']:.3f} uS")
-    return {"corner": corner, "pair_wl_scale": pair_scale, "vov_scale": f"{pair_scale ** -0.5:.3f}",
-            "tail_b_over_a": tail_ratio, "shift_b_length_um": shift_b, "gm1_us": f"{figures['gm1_us']:.4f}",
-            "hd3_dbc": f"{result.hd3_dbc:.2f}", "hd2_dbc": f"{result.hd2_dbc:.2f}"}
+
+    # Input noise, an estimate from .noise
+    log = record.run_at(folder, f"noise_{name}", record.deck_body(NOISE_BENCH), corner, cells)
+    noise = record.spice.values(log, ["noise_uv"])["noise_uv"]
+    note(f"{name}: hd3 {result.hd3_dbc:.1f} dBc, gm1 {figures['gm1_us']:.3f} uS, noise {noise:.0f} uV")
+    return {"corner": corner, "ipb_over_ipa": ratio, "pair_b_length_um": f"{PAIR_LENGTH_UM * ratio:.4g}",
+            "shift_a_length_um": shift_a, "shift_b_length_um": shift_b,
+            "gm1_us": f"{figures['gm1_us']:.4f}", "hd3_dbc": f"{result.hd3_dbc:.2f}",
+            "noise_uv_rms": f"{noise:.1f}",
+            "noise_dbc": f"{20 * np.log10(noise * 1e-6 / SIGNAL_RMS):.1f}"}
 
 
 def main(argv):
-    global PAIR_SCALES, TAIL_RATIOS, SHIFTS_B
-    global NAME
-    if argv:
-        NAME = "hd3_sweep_fine"
-        PAIR_SCALES, TAIL_RATIOS, SHIFTS_B = ([float(x) for x in arg.split(",")] for arg in argv)
-    cases = [(corner, scale, ratio, shift) for corner in CORNERS for scale in PAIR_SCALES
-             for ratio in TAIL_RATIOS for shift in SHIFTS_B]
-    rows = record.parallel(one, cases)
-    record.write_csv(NAME, rows, [
-        "Generated by scripts/record_hd3_sweep.py (make sweep-hd3): schematic, bench/hd3.sp,",
-        "0.4 Vpp differential at 1 kHz. Both pairs' W/L scaled through L from the netlist's",
-        "(Vov goes as 1/sqrt), tail B as a share of tail A's 10 uA, half B's shift resistor",
-        "length, tail B in 1 um fingers as in the netlist. The committed core is",
-        "pair_wl_scale 1, tail_b_over_a 0.7, shift_b_length_um 41.",
-        "Arguments: PAIR_SCALES TAIL_RATIOS SHIFTS_B as comma lists override the grid."])
+    rows = record.parallel(one, [(corner, point) for point in POINTS for corner in CORNERS])
+    record.write_csv("hd3_sweep", rows, [
+        "Generated by scripts/record_hd3_sweep.py (make sweep-hd3): schematic, bench/hd3.sp for",
+        "HD3 at 0.4 Vpp differential and 1 kHz, bench/records/noise_int1.sp for the input noise",
+        "over 10 Hz to 4 kHz (an estimate from .noise; dBc against the -6 dBFS tone).",
+        "Every point holds IPA K0A = IPB K0B: tail B runs ipb_over_ipa of tail A's 10 uA and pair B's",
+        "length is scaled by the same ratio, so K0B = K0A / ratio. Shift resistors are rppd 1 um wide;",
+        "the bias block's replica resistors follow them. The netlist takes ipb_over_ipa 1,",
+        "shift_a_length_um 32 and shift_b_length_um 21.5."])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import function  # noqa: E402
-from athlix import MeasureError  # noqa: E402
+from athlix import MeasureError, modulator  # noqa: E402
 from athlix.loop import simulate  # noqa: E402
 
 BLOCKS = dict(gm1=1.3e-6, id1=1.2e-6, c1=12.7e-12, gm2=10e-6, id2=1.5e-6, c2=5.3e-12)
@@ -62,9 +62,10 @@ def test_undecided_output_fails():
         function.density(record, 0.0, BLOCKS, 1.2)
 
 
-def test_window_starts_on_a_rising_edge_after_the_settling_time():
-    start = function.window_start()
-    edges = (start - function.CLOCK_DELAY - function.EDGE / 2) / function.PERIOD
-    print(f"window starts at {start * 1e6:.4f} us, edge {edges:.6f}")
+@pytest.mark.parametrize("settle", [modulator.SETTLE, 2e-6, 7.3e-6])
+def test_window_starts_on_a_rising_edge_after_the_settling_time(settle):
+    start = modulator.window_start(settle)
+    edges = (start - modulator.CLOCK_DELAY - modulator.EDGE / 2) / modulator.PERIOD
+    print(f"settle {settle * 1e6:.1f} us: window starts at {start * 1e6:.4f} us, edge {edges:.6f}")
     assert edges == pytest.approx(round(edges), abs=1e-6)
-    assert function.T_EN + function.SETTLE <= start < function.T_EN + function.SETTLE + function.PERIOD
+    assert modulator.T_EN + settle <= start < modulator.T_EN + settle + modulator.PERIOD

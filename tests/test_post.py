@@ -133,29 +133,29 @@ def write_wakeup(folder, name, tau, t_en=T_EN):
     write_wrdata(folder / f"{name}.dat", {
         "time": t,
         "v(vbn)": 0.9 - 0.5 * np.exp(-elapsed / tau),
-        "v(vcm1)": 1.65 + 0.3 * np.exp(-elapsed / 0.3e-6),
+        "cm1": 1.65 + 0.3 * np.exp(-elapsed / 0.3e-6),
     })
     (folder / f"{name}.env").write_text(f"t_en = {t_en:.6e}\nperiod = {PERIOD:.10e}\n")
 
 
 def test_wakeup_figure(tmp_path):
-    # 0.8 us settles in 3 periods, as in test_wakeup
+    # 0.5 V exp(-t/0.8 us) is 10 mV off at 0.8 us ln(50)
     write_wakeup(tmp_path, "wakeup", 0.8e-6)
     status, figures, message = post("post_wakeup.py", tmp_path)
     assert status == 0
     assert list(figures) == ["wakeup_us"]
-    assert figures["wakeup_us"] == pytest.approx(3 * PERIOD * 1e6, rel=1e-6)
+    assert figures["wakeup_us"] == pytest.approx(0.8 * np.log(50), abs=0.02)
     assert "last node to settle: v(vbn)" in message
 
 
 @pytest.mark.parametrize("slow_run", ["wakeup", "wakeup2"])
 def test_wakeup_worst_of_two(tmp_path, slow_run):
-    # 1.3 us settles in 5 periods, 0.8 us in 3
+    # 1.3 us settles at 5.09 us, 0.8 us at 3.13 us
     for name in ("wakeup", "wakeup2"):
         write_wakeup(tmp_path, name, 1.3e-6 if name == slow_run else 0.8e-6)
     status, figures, _ = post("post_wakeup.py", tmp_path)
     assert status == 0
-    assert figures["wakeup_us"] == pytest.approx(5 * PERIOD * 1e6, rel=1e-6)
+    assert figures["wakeup_us"] == pytest.approx(1.3 * np.log(50), abs=0.02)
 
 
 def test_wakeup_unsettled_prints_failing_figure(tmp_path):
@@ -189,7 +189,7 @@ def test_wakeup_bad_input_fails(tmp_path):
     lines = (tmp_path / "wakeup2.dat").read_text().splitlines()
     (tmp_path / "wakeup2.dat").write_text("\n".join(lines[:1000]) + "\n")
     status, _, message = post("post_wakeup.py", tmp_path)
-    assert status != 0 and "whole periods" in message
+    assert status != 0 and "periods after the enable" in message
 
 
 # Module command lines
@@ -210,7 +210,7 @@ def test_module_commands(tmp_path):
 
     write_wakeup(tmp_path, "wakeup", 0.8e-6)
     status, figures, _ = post("athlix.wakeup", None, tmp_path / "wakeup.dat", tmp_path / "wakeup.env")
-    assert status == 0 and figures["wakeup_us"] == pytest.approx(3 * PERIOD * 1e6, rel=1e-6)
+    assert status == 0 and figures["wakeup_us"] == pytest.approx(0.8 * np.log(50), abs=0.02)
 
     status, _, message = post("athlix.spectrum", None, tmp_path / "absent.dat")
     assert status != 0 and "no such file" in message

@@ -18,52 +18,96 @@ def settling(final, step, tau, ripple=0.03):
     return final - step * np.exp(-elapsed / tau) + ripple_wave
 
 
-# Period means of 0.5 V exp(-t/0.8 us) fall 0.289, 0.085, 0.025, 0.0074 V, so
-# this node leaves 10 mV after period 2 and takes 3 periods
-SLOW = settling(1.2, 0.5, 0.8e-6)
+# A node that rises 2.0 V with tau 0.8 us is 10 mV off at 0.8 us ln(200) = 4.239 us
+STEP_TIME = np.linspace(0, T_EN + 24 * PERIOD, 24001)
 
-# Period means of 0.3 V exp(-t/0.3 us) fall 0.089, 0.0034 V, so this one takes 1 period
+
+def rising(tau, final=2.0):
+    return final * (1 - np.exp(-np.maximum(STEP_TIME - T_EN, 0) / tau))
+
+
+def test_settling_node_reads_to_the_time_step():
+    result = wakeup_time(STEP_TIME, {"vbn": rising(0.8e-6)}, T_EN, PERIOD)
+    print(f"tau 0.8 us: {result.time_s * 1e6:.4f} us")
+    assert result.settled
+    assert result.time_s == pytest.approx(0.8e-6 * np.log(200), abs=0.02e-6)
+
+
+def test_twice_the_tau_reads_twice_the_time():
+    result = wakeup_time(STEP_TIME, {"vbn": rising(1.6e-6)}, T_EN, PERIOD)
+    print(f"tau 1.6 us: {result.time_s * 1e6:.4f} us")
+    assert result.time_s == pytest.approx(1.6e-6 * np.log(200), abs=0.02e-6)
+    assert result.time_s > 4e-6
+
+
+def test_falling_node_reads_the_same():
+    result = wakeup_time(STEP_TIME, {"vbp": 3.3 - rising(0.8e-6)}, T_EN, PERIOD)
+    assert result.time_s == pytest.approx(0.8e-6 * np.log(200), abs=0.02e-6)
+
+
+# Common-mode nodes carry clock ripple, which the one-period average removes
+SLOW = settling(1.2, 0.5, 0.8e-6)
 FAST = settling(1.65, -0.3, 0.3e-6)
 
 
 def test_slow_node_listed_first():
-    result = wakeup_time(TIME, {"vbn": SLOW, "vcm1": FAST}, T_EN, PERIOD)
+    result = wakeup_time(TIME, {"cm_slow": SLOW, "cm_fast": FAST}, T_EN, PERIOD,
+                         averaged=["cm_slow", "cm_fast"])
     print(f"wake-up {result.time_s * 1e6:.3f} us, last node {result.last_node}")
     assert result.settled
-    assert result.last_node == "vbn"
-    assert result.time_s == pytest.approx(3 * PERIOD, rel=1e-9)
-    assert result.node_times["vcm1"] == pytest.approx(PERIOD, rel=1e-9)
+    assert result.last_node == "cm_slow"
+    assert result.time_s > result.node_times["cm_fast"]
 
 
 def test_slow_node_listed_last():
-    result = wakeup_time(TIME, {"vcm1": FAST, "vbn": SLOW}, T_EN, PERIOD)
-    print(f"wake-up {result.time_s * 1e6:.3f} us, last node {result.last_node}")
-    assert result.last_node == "vbn"
-    assert result.time_s == pytest.approx(3 * PERIOD, rel=1e-9)
+    first = wakeup_time(TIME, {"cm_slow": SLOW, "cm_fast": FAST}, T_EN, PERIOD,
+                        averaged=["cm_slow", "cm_fast"])
+    second = wakeup_time(TIME, {"cm_fast": FAST, "cm_slow": SLOW}, T_EN, PERIOD,
+                         averaged=["cm_fast", "cm_slow"])
+    assert second.last_node == "cm_slow"
+    assert second.time_s == pytest.approx(first.time_s, rel=1e-12)
+
+
+def test_average_removes_ripple_and_keeps_the_settling():
+    # 0.5 V exp(-t/0.8 us) under 30 mV ripple reaches 10 mV near 0.8 us ln(50) = 3.13 us; the
+    # one-period average of the exponential reads about 4% later
+    result = wakeup_time(TIME, {"cm": SLOW}, T_EN, PERIOD, averaged=["cm"])
+    print(f"averaged: {result.time_s * 1e6:.3f} us")
+    assert result.time_s == pytest.approx(0.8e-6 * np.log(50), rel=0.08)
+
+    # Judged by its value, the ripple alone keeps the same node outside 10 mV to the end
+    plain = wakeup_time(TIME, {"cm": SLOW}, T_EN, PERIOD)
+    assert not plain.settled
 
 
 def test_tolerance_moves_the_answer():
-    # At 30 mV the slow node's third period (25 mV) is already inside
-    result = wakeup_time(TIME, {"vbn": SLOW}, T_EN, PERIOD, tol=0.03)
-    print(f"wake-up at 30 mV tolerance {result.time_s * 1e6:.3f} us")
-    assert result.time_s == pytest.approx(2 * PERIOD, rel=1e-9)
+    tight = wakeup_time(TIME, {"cm": SLOW}, T_EN, PERIOD, averaged=["cm"])
+    loose = wakeup_time(TIME, {"cm": SLOW}, T_EN, PERIOD, averaged=["cm"], tol=0.03)
+    print(f"10 mV {tight.time_s * 1e6:.3f} us, 30 mV {loose.time_s * 1e6:.3f} us")
+    assert loose.time_s == pytest.approx(tight.time_s - 0.8e-6 * np.log(3), rel=0.05)
 
 
 def test_ripple_alone_is_not_settling():
     flat = settling(1.0, 0.0, 1e-6, ripple=0.2)
-    result = wakeup_time(TIME, {"flat": flat}, T_EN, PERIOD)
+    result = wakeup_time(TIME, {"cm": flat}, T_EN, PERIOD, averaged=["cm"])
     print(f"ripple only: {result.time_s * 1e6:.3f} us, settled {result.settled}")
+    # Only the average window that straddles the enable, where the ripple starts, reads outside
     assert result.settled
-    assert result.time_s == pytest.approx(PERIOD, rel=1e-9)
+    assert result.time_s < PERIOD / 2
 
 
 def test_drift_never_settles():
     drift = 1.0 + 0.005 * np.maximum(TIME - T_EN, 0) / PERIOD
-    result = wakeup_time(TIME, {"vbn": SLOW, "vdrift": drift}, T_EN, PERIOD)
+    result = wakeup_time(TIME, {"cm": SLOW, "vdrift": drift}, T_EN, PERIOD, averaged=["cm"])
     print(f"drifting node: {result.time_s * 1e6:.3f} us, settled {result.settled}, last {result.last_node}")
     assert not result.settled
     assert result.last_node == "vdrift"
     assert result.time_s == pytest.approx(TIME[-1] - T_EN)
+
+
+def test_missing_averaged_node_fails():
+    with pytest.raises(MeasureError, match="missing"):
+        wakeup_time(TIME, {"vbn": SLOW}, T_EN, PERIOD, averaged=["cm1"])
 
 
 def test_worst_in_both_orders():
@@ -80,7 +124,7 @@ def test_worst_in_both_orders():
 
 def test_short_record_fails():
     short = TIME < T_EN + 8.5 * PERIOD
-    with pytest.raises(MeasureError, match="whole periods"):
+    with pytest.raises(MeasureError, match="periods after the enable"):
         wakeup_time(TIME[short], {"vbn": SLOW[short]}, T_EN, PERIOD)
 
 
@@ -108,15 +152,15 @@ def test_end_cuts_a_later_disturbance(tmp_path):
     from athlix.wakeup import measure_files
     # Add a 0.5 V step after t_end; the cut record must not see it
     late = np.where(TIME > T_EN + 15 * PERIOD, 0.5, 0.0)
-    write_record(tmp_path, {"time": TIME, "vbn": SLOW + late},
+    write_record(tmp_path, {"time": TIME, "cm1": SLOW + late},
                  {"t_en": T_EN, "period": PERIOD, "t_end": T_EN + 15 * PERIOD})
     result = measure_files(tmp_path / "run.dat", tmp_path / "run.env")
     print(f"cut record: {result.time_s * 1e6:.3f} us")
     assert result.settled
-    assert result.time_s == pytest.approx(3 * PERIOD, rel=1e-9)
+    assert result.time_s == pytest.approx(0.8e-6 * np.log(50), rel=0.08)
 
     # Without t_end the step leaves the node unsettled
-    write_record(tmp_path, {"time": TIME, "vbn": SLOW + late}, {"t_en": T_EN, "period": PERIOD})
+    write_record(tmp_path, {"time": TIME, "cm1": SLOW + late}, {"t_en": T_EN, "period": PERIOD})
     assert not measure_files(tmp_path / "run.dat", tmp_path / "run.env").settled
 
 

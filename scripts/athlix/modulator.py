@@ -1,0 +1,256 @@
+# Whole-modulator decks and block figures for command benches
+
+import concurrent.futures
+import math
+import os
+from pathlib import Path
+
+from athlix import MeasureError, spice
+from athlix.cli import note
+from athlix.decks import INT1_WITH_INPUT
+from athlix.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+PERIOD = 976.5625e-9
+CLOCK_DELAY = 0.5e-6
+EDGE = 1e-9
+T_EN = 1e-6
+SETTLE = 4e-6
+JOBS = int(os.environ.get("ATHLIX_JOBS", "3"))
+
+# 5 uA reference from vdd: steady in the block runs; in the whole circuit a PMOS mirror from
+# vdd, switched by the driven enable, with 1 pF on each of its nodes
+REFERENCE = """
+iiref vdd iref dc 5u
+"""
+SWITCHED_REFERENCE = f"""
+iref0 rr 0 pwl(0 0 {T_EN} 0 {T_EN + EDGE} 5u)
+xr0 rr rr vdd vdd sg13_hv_pmos w=20u l=5u
+xr1 ro rr vdd vdd sg13_hv_pmos w=20u l=5u
+xrs ro enb iref vdd sg13_hv_pmos w=4u l=0.5u
+crr rr 0 1p
+cro ro 0 1p
+ciref iref 0 1p
+"""
+
+# Inverter pairs that drive clk and en in the whole circuit
+DRIVERS = (ROOT / "bench" / "drivers.spice").read_text()
+
+
+def window_start(settle=SETTLE):
+    """Return the first rising clock edge at or after en + settle (at the edge's midpoint)."""
+    count = math.ceil((T_EN + settle - CLOCK_DELAY) / PERIOD - 1e-9)
+    return CLOCK_DELAY + count * PERIOD + EDGE / 2
+
+
+def int1_block(folder):
+    """gm1 and DC gain with the outputs held at vcm and the DAC on them, and C1."""
+    body = INT1_WITH_INPUT + f"""
+vq q 0 {{vdd}}
+vqb qb 0 0
+xdac q qb vbn vbnc outp outn o2p o2n en vdd 0 athlix_dac
+ecm cmx 0 vcm 0 1
+vdo vdo 0 0
+eop xp cmx vdo 0 0.5
+eon xn cmx vdo 0 -0.5
+vop outp xp 0
+von outn xn 0
+vo2p o2p cmx 0
+vo2n o2n cmx 0
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+dc vin -0.01 0.01 0.01
+let idiff = (i(vop)-i(von))/2
+let gm = (idiff[2]-idiff[0])/0.02
+let gm1 = gm
+print gm1
+dc vdo -0.01 0.01 0.01
+let iout = (i(vop)-i(von))/2
+let gout1 = abs((iout[2]-iout[0])/0.02)
+print gout1
+.endc
+"""
+    held = spice.values(spice.run(folder, "int1_gm", body), ["gm1", "gout1"])
+    held["gain1"] = held["gm1"] / held["gout1"]
+
+    # Differential capacitance at 10 kHz, outputs held at vcm with 1 V differential AC on them
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{REFERENCE}
+vcmi inp 0 2.1
+vcmj inn 0 2.1
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
+xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
+ecm cmx 0 vcm 0 1
+vop outp cmx dc 0 ac 0.5
+von outn cmx dc 0 ac -0.5
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+ac lin 1 10k 10k
+let c1 = abs(imag(i(vop)-i(von)))/2/(2*pi*1e4)
+print c1
+.endc
+"""
+    held.update(spice.values(spice.run(folder, "int1_c", body), ["c1"]))
+    return held
+
+
+def int2_block(folder):
+    """gm2 and DC gain with the outputs held at vcm and the DAC on them, and C2."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vpre pre 0 0
+{REFERENCE}
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+vin d 0 0
+esp inp vcm d 0 0.5
+esn inn vcm d 0 -0.5
+xint2 inp inn outp outn vcm vbn vbnc vbp vbpc pre en vdd 0 athlix_int2
+vq q 0 {{vdd}}
+vqb qb 0 0
+xdac q qb vbn vbnc o1p o1n outp outn en vdd 0 athlix_dac
+ecm cmx 0 vcm 0 1
+vdo vdo 0 0
+eop xp cmx vdo 0 0.5
+eon xn cmx vdo 0 -0.5
+vop outp xp 0
+von outn xn 0
+vo1p o1p cmx 0
+vo1n o1n cmx 0
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+dc vin -0.01 0.01 0.01
+let idiff = (i(vop)-i(von))/2
+let gm2 = (idiff[2]-idiff[0])/0.02
+print gm2
+dc vdo -0.01 0.01 0.01
+let iout = (i(vop)-i(von))/2
+let gout2 = abs((iout[2]-iout[0])/0.02)
+print gout2
+.endc
+"""
+    held = spice.values(spice.run(folder, "int2_gm", body), ["gm2", "gout2"])
+    held["gain2"] = held["gm2"] / held["gout2"]
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vpre pre 0 0
+{REFERENCE}
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+xint2 vcm vcm outp outn vcm vbn vbnc vbp vbpc pre en vdd 0 athlix_int2
+ecm cmx 0 vcm 0 1
+vop outp cmx dc 0 ac 0.5
+von outn cmx dc 0 ac -0.5
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+ac lin 1 10k 10k
+let c2 = abs(imag(i(vop)-i(von)))/2/(2*pi*1e4)
+print c2
+.endc
+"""
+    held.update(spice.values(spice.run(folder, "int2_c", body), ["c2"]))
+    return held
+
+
+def dac_block(folder):
+    """Id1 and Id2: half the change of the differential output current between q = 0 and q = 1."""
+    results = {}
+    for level, name in ((0, "low"), (1, "high")):
+        body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{REFERENCE}
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
+vq q 0 {{{level}*vdd}}
+vqb qb 0 {{{1 - level}*vdd}}
+xdac q qb vbn vbnc op1 on1 op2 on2 en vdd 0 athlix_dac
+ecm cmx 0 vcm 0 1
+vop1 op1 cmx 0
+von1 on1 cmx 0
+vop2 op2 cmx 0
+von2 on2 cmx 0
+.control
+set num_threads=1
+op
+let diff1_{name} = (i(vop1)-i(von1))/2
+let diff2_{name} = (i(vop2)-i(von2))/2
+print diff1_{name}
+print diff2_{name}
+.endc
+"""
+        results.update(spice.values(spice.run(folder, f"dac_{name}", body),
+                                    [f"diff1_{name}", f"diff2_{name}"]))
+    return {"id1": (results["diff1_low"] - results["diff1_high"]) / 2,
+            "id2": (results["diff2_low"] - results["diff2_high"]) / 2}
+
+
+def blocks(folder):
+    """Return gm1, Id1, C1, gm2, Id2, C2 and both integrators' DC gain at this corner."""
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        jobs = [pool.submit(int1_block, folder), pool.submit(int2_block, folder),
+                pool.submit(dac_block, folder)]
+        figures = {}
+        for job in jobs:
+            figures.update(job.result())
+    for name in ("gm1", "id1", "c1", "gm2", "id2", "c2"):
+        if not figures[name] > 0:
+            raise MeasureError(f"block figure {name} = {figures[name]:g} is not positive")
+    return figures
+
+
+def whole_body(name, inputs, stop, step, max_step):
+    """Return the deck body of the whole modulator, with the input sources vsp and vsn given
+    as deck lines around the 2.1 V common mode cmi."""
+    return f"""
+.param period={PERIOD}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vdrv vdrv 0 {{vdd}}
+{DRIVERS}
+vclk clks 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {{period/2-{EDGE}}} {{period}})
+xdclk clks clkb clk vdrv 0 bench_driver
+vens ens 0 pwl(0 0 {T_EN} 0 {T_EN + EDGE} {{vdd}} 1 {{vdd}})
+xden ens enb en vdrv 0 bench_driver
+{SWITCHED_REFERENCE}
+vcmi cmi 0 2.1
+{inputs}
+rsp sp inp 1k
+rsn sn inn 1k
+xdut inp inn clk en iref dout clk_l en_l vdd vddl 0 athlix_dsm
+cld dout 0 10f
+clc clk_l 0 10f
+cle en_l 0 10f
+.control
+set num_threads=1
+option method=gear reltol=1e-4 trtol=20
+save v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+tran {step} {stop} 0 {max_step}
+let v1 = v(xdut.v1p)-v(xdut.v1n)
+let v2 = v(xdut.v2p)-v(xdut.v2n)
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(dout) v1 v2
+.endc
+"""
+
+
+def whole(folder, name, inputs, stop):
+    """Run the whole modulator and return its waveforms: dout, V1 and V2 differential.
+
+    A run that stops on 'timestep too small' is run once more with steps of half the size.
+    """
+    try:
+        spice.run(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9))
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        note(f"{name}: timestep too small, running again with 1 ns steps")
+        spice.run(folder, name, whole_body(name, inputs, stop, 1e-9, 5e-9))
+    return read_wrdata(Path(folder) / f"{name}.dat")
