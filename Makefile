@@ -10,7 +10,7 @@ CORNER ?= tt
 GDS := build/gds/athlix_gm_core.gds
 export PYTHONPATH := $(CURDIR)/scripts
 
-.PHONY: setup test layout layout-rules layout-plot typical sim signoff pending sweep-hd3 noise \
+.PHONY: setup test layout extract layout-rules layout-plot typical sim signoff pending sweep-hd3 noise \
 	headroom transfer crossings records
 
 # Python packages for the measurements, tests and plots
@@ -26,6 +26,12 @@ layout: $(GDS)
 
 $(GDS): layout/athlix_gm_core.py
 	$(PYTHON_EXE) layout/athlix_gm_core.py
+
+# Magic's extraction of the drawn core, its parallel units merged for the models configuration
+extract: layout
+	signoff extract signoff/athlix_gm_core.toml
+	$(PYTHON) -m athlix.merge_extracted build/extracted/athlix_gm_core.spice \
+	  build/extracted/athlix_gm_core.merged.spice
 
 # Own measurement of two of the kit's rules on the drawn core, and its picture
 layout-rules: layout setup
@@ -46,7 +52,7 @@ sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The whole sign-off run on every configuration, as CI runs it
-signoff: layout
+signoff: extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -56,7 +62,7 @@ pending:
 sweep-hd3: setup
 	$(PYTHON) scripts/record_hd3_sweep.py
 
-noise: setup
+noise: setup extract
 	$(PYTHON) scripts/record_noise.py
 
 headroom: setup

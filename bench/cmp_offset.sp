@@ -61,7 +61,7 @@ repeat 12
   let vn = 1.65 - vid/2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.1n $&tread 0 1n
+  tran 0.1n $&tread 0 4n
 
   * Read the decision from the StrongARM's buffered outputs and from q.
   let vh = v(vdd)[0]/2

@@ -18,8 +18,8 @@ LEVELS = [0.6, 1.0, 2.0]
 RETURN = 0.2
 LEVEL_CYCLES = 24
 SKIP_CYCLES = 8
-RETURN_CYCLES = 64
-RECOVERED_AFTER = 32
+RETURN_CYCLES = 56
+RECOVERED_AFTER = 24
 RAMP = 50e-9
 VFS = 0.4
 
@@ -27,8 +27,8 @@ VFS = 0.4
 def schedule(sign):
     """Return (input, first cycle, cycles measured) for each level after the window start.
 
-    The return level is measured over its last 32 of 64 cycles, so the loop must have come
-    back within 64 cycles of the step.
+    The return level is measured over cycles 24 to 56 after the step, so the loop must have
+    come back well within 64 cycles.
     """
     steps = [(sign * level, index * LEVEL_CYCLES + SKIP_CYCLES, LEVEL_CYCLES - SKIP_CYCLES)
              for index, level in enumerate(LEVELS)]

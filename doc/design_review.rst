@@ -26,19 +26,18 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
    * - DR2
      - beta rises 1.5 times at -40 C, so a full-scale input plus offset overloads the loop.
      - blocking
-     - In this core gm1 follows beta itself (it is sqrt(K0s K0p) times a resistor-set shift),
-       so gm1 at tt was set low: g = 0.39 at tt, 0.53 at ss_cold and 0.26 at ff_hot. Full scale
-       plus a 3-sigma offset (27 mV sigma) reaches 63% of the DAC level at ss_cold.
+     - In this core gm1 follows beta itself (K0 times a resistor-set shift), so gm1 was set
+       from the ss_cold figure: g = 0.46 at tt, 0.61 at ss_cold and 0.31 at ff_hot. Full scale
+       plus a 3-sigma offset reaches 74% of the DAC level at ss_cold.
      - Rows ``function`` and ``function_tt`` convert -0.4, 0 and +0.4 V at every corner; the
        hd3 bench prints the input offset of every mismatch sample.
    * - DR3
      - Beyond full scale the transfer folds back, so an over-voltage reads as normal.
      - serious
-     - Half B, the subtracting half, runs at the smaller tail and saturates first, so the
-       transfer flattens beyond full scale and never falls back.
-     - ``make transfer`` (``doc/records/transfer.csv``) to 1.0 V at three corners. The DC
-       cases at 0.6 V and 1.0 V through the whole modulator are not built yet (pending key
-       ``overrange-dc-cases``).
+     - Equal halves steer fully at the same input, so the transfer rises monotonically to about
+       1.2 V (tt) and then clips; it never falls back (see R7).
+     - ``make transfer`` (``doc/records/transfer.csv``) to 2.0 V at three corners; own rows
+       ``overrange_foldback`` and ``overrange_recovery`` on the whole circuit at every corner.
    * - DR4
      - Square-root mismatch gives HD2 and offset far above budget, and a model without HD2
        hides it.
@@ -62,7 +61,7 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
    * - DR7
      - The core's current share cannot cover full scale at ss_cold.
      - serious
-     - Core at 10 uA and 7 uA tails; the whole modulator draws 135 uA at tt.
+     - Core at two 10 uA tails; the whole modulator's current is in row ``active_current``.
      - Row ``active_current``; ``make transfer`` at ss_cold.
    * - DR8
      - A 128-cycle density is set by the integrator's end state.
@@ -102,3 +101,156 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
      - The pre timer's capacitor is discharged by en low at once, so every rising en gives a
        full pulse.
      - Row ``wakeup``: the bench enables twice, with 300 ns off between, and reports the worse.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed in the same way, with cases run on its netlists at corners
+and conditions that the benches did not use. Each finding is mended at its cause and keeps its
+failing case in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - Power-down with the clock stopped high drew 188.8 uA at ff_hot, because the comparator's
+       enable latch rested between its states with no clock edge.
+     - blocking
+     - en low resets the enable synchroniser's master and slave latches directly (they took a
+       clocked reset before), and the SR output latch as before; the sets stay clocked, so release
+       is synchronous. A gated clock pulse running when en falls is cut about 0.8 ns later;
+       q and qb are held by en at once, so the cut decision never reaches the DAC.
+     - Row ``pd_current``: the supply bench prints ``pd_running_ua``, ``pd_stopped_high_ua`` and
+       ``pd_stopped_low_ua`` and judges the worst ({R1}).
+   * - R2
+     - Wake-up at ff, 3.6 V, -40 C never settled: the second integrator's common mode moved
+       10 to 50 mV with the bit pattern, because V2 swung close to the sense pairs' linear range.
+     - blocking
+     - C2 raised from 5 pF to 10 pF. The 1-bit loop ignores V2's scale, so the swing halves and the
+       loop is unchanged.
+     - Own row ``wakeup_ff_cold`` (wakeup at ff_hot with temp -40 C, {R2}).
+   * - R3
+     - The wake-up figure took whole periods and read 3.91 us for a node 13.5 mV off at 4 us.
+     - serious
+     - Bias nodes are judged by their value and common-mode nodes (``cm*``) by a centred one-period
+       moving average; the figure is the interpolated last instant outside 10 mV.
+     - ``tests/test_wakeup.py``: 2.0 V with tau 0.8 us reads 4.24 us within 0.02 us, tau 1.6 us
+       reads twice that, a missing node fails.
+   * - R4
+     - Nodes floated in power-down, and 1 TOhm on every node hid it.
+     - serious
+     - Pull-downs with en low on v1p, v1n, cmc's sense sources (gm_cmfb), fp, fn (core), ka, kb
+       (bias), the comparator's tail and the DAC's tail-to-cascode nodes; the core also pulls its
+       pair sources, square-root gates and copies' drains to vdd and its sink-bias diodes to vss,
+       because the extracted core's power-down operating point did not converge at -40 C without
+       them. No deck has ``.option rshunt``. The core and the DAC gained an ``en`` port, the DAC
+       a ``vdd`` port.
+     - Every whole-circuit bench starts in power-down at every corner, without the shunt.
+   * - R5
+     - Clock, enable and the reference switch came from ideal sources.
+     - serious
+     - ``bench/drivers.spice``: an inverter pair of sg13_hv devices on its own vdd-level supply
+       drives clk and en in every whole-circuit bench; the reference switch takes its gate from the
+       driver's inverted enable.
+     - wakeup, supply, function and overrange benches.
+   * - R6
+     - The pairs ran 10 and 7 uA with equal K0, so IP1 K01 = IP2 K02 did not hold.
+     - serious
+     - Equal halves (both tails 10 uA, both pairs 20/106 um), gm set by shifts of 32 and 21.5 um.
+       Every point of the recorded sweep keeps the condition; ratios 0.8 and 0.7 lost 13 dB or
+       more of HD3. Full scale plus 3 sigma of offset is 74% of the DAC level at ss_cold.
+     - ``make sweep-hd3`` (``doc/records/hd3_sweep.csv``); rows ``hd3`` and ``hd3_mismatch``.
+   * - R7
+     - The slope rises past full scale while the netlist and DR3 said it flattened.
+     - serious
+     - The netlist comment now gives what ``doc/records/transfer.csv`` shows: slope 1.38 to 1.6 uS
+       up to about 1.0 V at tt, clipping near 1.2 V at 1.41 Id1, monotonic to 2.0 V at every
+       corner. The loop overloads past about 0.82 V at tt and recovers.
+     - ``make transfer``; own rows ``overrange_foldback`` and ``overrange_recovery`` ({R7}).
+   * - R8
+     - The comparator offset came from a deck that CI never ran.
+     - serious
+     - ``bench/cmp_offset.sp`` bisects the first decision after enable over ten alters; the
+       sign-off configuration runs it over 30 seeds. ``bench/blocks/`` and its shell runners are
+       deleted; no other documented figure came from them.
+     - Own row ``cmp_offset`` (sigma of 30 samples, at most 10 mV; {R8}).
+
+Review of the revised plan
+--------------------------
+
+The plan with the changes above (new ``en`` ports on the core and the DAC, the pull-downs, the
+drivers, equal halves, the offset and over-range benches, the drawn core) was reviewed by a
+reviewer who had only the specification and the changed plan, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken, or reason for none
+     - Covered by
+   * - P1
+     - With equal halves gm1 goes with beta times the shift resistor, not its square root, so g
+       at ss_cold was estimated at 0.88.
+     - blocking
+     - Confirmed in direction, smaller in size: gm1 is +32% and -33% from tt at ss_cold and
+       ff_hot in the sweep (the plan's square-root-of-beta figures were +24% and -21%). gm1 was
+       set from the ss_cold figure: g is 0.46, 0.61 and 0.31 at tt, ss_cold and ff_hot.
+     - ``doc/records/hd3_sweep.csv``; rows ``function`` at ss_cold (full scale converted).
+   * - P2
+     - Output-path mismatch eats the loop's range.
+     - serious
+     - Measured, not estimated: input offset sigma over 30 seeds is taken into the range check;
+       full scale plus 3 sigma is 74% of the DAC level at ss_cold.
+     - hd3 bench's ``offset_mv`` over 30 samples.
+   * - P3
+     - Clocked power-down current and the bench drivers' current could reach the 1 uA limit.
+     - serious
+     - The drivers have their own supply; the comparator's power-down is a few nA with the
+       clock running.
+     - Row ``pd_current`` with the clock running.
+   * - P4
+     - A tail pulled to vss with the comparator's inputs up conducts.
+     - serious
+     - The inputs are the second integrator's outputs, pulled to vss by the same en; vcm falls
+       to vss with its divider cut. Stated beside the device.
+     - Row ``pd_current`` (all three clock cases).
+   * - P5
+     - An en-low pulse shorter than a clock period is missed by the decimator's synchroniser.
+     - serious
+     - Already the decimator's rule: en_l clears its synchroniser, filter and data_ready
+       asynchronously.
+     - Not built yet (pending ``decim-enable-cases``).
+   * - P6
+     - The DAC runs on raw en while the comparator waits for its synchroniser, so V2 could run
+       away before the first decision.
+     - minor
+     - The pre pulse (about 1.8 us) shorts both integrators until the comparator runs; the
+       measured swings stay within the ideal loop's.
+     - Row ``function_swing`` and the wakeup bench.
+   * - P7
+     - A short en-low may not re-arm pre.
+     - minor
+     - Already mended (case C3): en low discharges the timer.
+     - Row ``wakeup`` (second enable after 300 ns off).
+   * - P8
+     - The bench reference switch's polarity and drive.
+     - minor
+     - The switch is a PMOS at the mirror's output, gated by the driver's inverted enable, and the
+       bench source is off in power-down.
+     - Row ``pd_current``.
+   * - P9
+     - Stale text, benches without rows, CI time.
+     - minor
+     - Rows added for the new benches; the over-range levels were shortened to 24 cycles and
+       the return to 64, and the whole-circuit runs use trtol = 20 (same bits as the 5 ns step
+       over 30 cycles, V1 within 40 uV), so CI stays near 20 minutes on 8 cores.
+     - ``.ci/run`` time ({P9}).
