@@ -9,5 +9,5 @@ xn2 y ab vss vss sg13_hv_nmos w=3u l=0.45u
 xp2 y ab vdd vdd sg13_hv_pmos w=6u l=0.4u
 
 * wire load on the inner node; without it ngspice stopped there on 'timestep too small'
-cwab ab vss 5f
+cwab ab vss 20f
 .ends

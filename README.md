@@ -8,9 +8,11 @@ disabled. The loop is a cascade of two gm-C integrators with 1-bit NRZ feedback 
 first transconductor is a square-root linearised core after Popa (CMOS transconductor with
 extended linearity range, sections 2 and 3).
 
-This tree holds the first-cut transistor netlists, their benches and the sign-off configuration.
-The sinc3 decimator, the real-number model, the core's layout and the datasheet are not built
-yet; they are listed in `signoff/pending`.
+This tree holds the transistor netlists, the drawn transconductor core (a klayout.db script),
+their benches and two sign-off configurations: `signoff/athlix.toml` (kind models, every row of
+the modulator, with the core simulated from its extraction) and `signoff/athlix_gm_core.toml`
+(kind analog, the drawn core alone: DRC, LVS, extraction and its HD3 row). The sinc3 decimator,
+the real-number model and the datasheet are not built yet; they are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -27,12 +29,12 @@ yet; they are listed in `signoff/pending`.
 
 | cell | file | job |
 |---|---|---|
-| athlix_gm_core | netlist/athlix_gm_core.spice | two NMOS pairs into square-root circuits, half B swapped; output sinks |
+| athlix_gm_core | netlist/athlix_gm_core.spice, layout/athlix_gm_core.py | two equal NMOS pairs into square-root circuits, half B swapped, gm set by unequal shifts; output sinks |
 | athlix_gm_cmfb | netlist/athlix_gm_cmfb.spice | first integrator's common-mode sense and cmc drive |
 | athlix_int1 | netlist/athlix_int1.spice | gm_core, gm_cmfb and C1 = 12 pF floating |
-| athlix_int2 | netlist/athlix_int2.spice | degenerated pair, C2 = 5 pF, own common-mode loop |
+| athlix_int2 | netlist/athlix_int2.spice | degenerated pair, C2 = 10 pF, own common-mode loop |
 | athlix_cmp | netlist/athlix_cmp.spice | StrongARM and SR latch, clock gated by en |
-| athlix_dac | netlist/athlix_dac.spice | 2.4 uA and 3.0 uA cascoded tails steered by q |
+| athlix_dac | netlist/athlix_dac.spice | 2.4 uA and 3.0 uA cascoded tails steered by q, tail nodes held low in power-down |
 | athlix_lsdn | netlist/athlix_lsdn.spice | thick-oxide inverter pair on vddl |
 | athlix_bias | netlist/athlix_bias.spice | bias lines from iref, vcm, pre pulse, replica levels |
 | athlix_dsm | netlist/athlix_dsm.spice | the whole modulator |
@@ -88,7 +90,14 @@ Figures that explain them (function and hd3 benches, same runs):
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`. The locked rows are in
-`signoff/athlix.limits.toml`, which `signoff/athlix.toml` includes.
+`signoff/athlix.limits.toml` and `signoff/athlix_gm_core.limits.toml`, which the two
+configurations include. `.ci/run` builds the core's GDS and extraction, runs the tests and then
+both configurations.
+
+The models configuration simulates the core from Magic's extraction with its parallel units merged
+as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left out
+(`scripts/athlix/merge_extracted.py`, 95% of the capacitance kept); whole-circuit runs then take
+half the time. The core's own configuration simulates Magic's netlist as it is.
 
 ## Use
 
@@ -97,18 +106,25 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make typical` | every bench at the typical corner and the results table |
-| `make test` | the measurement, ideal-loop and HD3-floor tests (pytest) |
+| `make test` | the measurement, ideal-loop, layout-rule and HD3-floor tests (pytest) |
 
 Other targets:
 
 | command | what it does |
 |---|---|
+| `make layout` | the core's GDS, `build/gds/athlix_gm_core.gds`, from `layout/athlix_gm_core.py` |
+| `make extract` | Magic's extraction of the core and its merged copy for the models configuration |
 | `make sim BENCH=function CORNER=ss_cold` | one bench at one corner |
-| `make signoff` | the whole sign-off run, as CI runs it |
-| `make sweep-hd3` | HD3 against pair overdrive and the tail ratio at three corners |
-| `make noise` | input noise of the first integrator at three corners |
+| `make signoff` | both sign-off runs, as CI runs them |
+| `make sweep-hd3` | HD3 and input noise against the halves' ratio and the shifts at three corners |
+| `make noise` | input noise of the first integrator (extracted core) at three corners |
 | `make headroom` | saturation margins at ss_cold and ff_hot |
-| `make transfer` | DC transfer of the transconductor to 1.0 V |
+| `make transfer` | DC transfer of the transconductor to 2.0 V |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make layout-rules` | LU.b and the wide-line spaces measured on the core's GDS |
+| `make layout-plot` | `doc/athlix_gm_core_layout.png` |
 
 Recorded runs are written to `doc/records/`. The error budget is in `doc/error_budget.rst`, the
 design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+
+![athlix_gm_core layout](doc/athlix_gm_core_layout.png)
