@@ -127,14 +127,14 @@ failing case in CI.
        is synchronous. A gated clock pulse running when en falls is cut about 0.8 ns later;
        q and qb are held by en at once, so the cut decision never reaches the DAC.
      - Row ``pd_current``: the supply bench prints ``pd_running_ua``, ``pd_stopped_high_ua`` and
-       ``pd_stopped_low_ua`` and judges the worst ({R1}).
+       ``pd_stopped_low_ua`` and judges the worst (0.025 uA worst at ff_hot with the clock running, extracted core, clean-clone run of 5a0f599; 3.3 to 3.9 nA for the comparator alone in all three clock cases).
    * - R2
      - Wake-up at ff, 3.6 V, -40 C never settled: the second integrator's common mode moved
        10 to 50 mV with the bit pattern, because V2 swung close to the sense pairs' linear range.
      - blocking
      - C2 raised from 5 pF to 10 pF. The 1-bit loop ignores V2's scale, so the swing halves and the
        loop is unchanged.
-     - Own row ``wakeup_ff_cold`` (wakeup at ff_hot with temp -40 C, {R2}).
+     - Own row ``wakeup_ff_cold`` (wakeup at ff_hot with temp -40 C, not yet met: the run at this crossing stopped at the bench driver, and the wakeup row itself reads 4.03 us at ff_hot, so wake-up is open).
    * - R3
      - The wake-up figure took whole periods and read 3.91 us for a node 13.5 mV off at 4 us.
      - serious
@@ -172,14 +172,14 @@ failing case in CI.
      - The netlist comment now gives what ``doc/records/transfer.csv`` shows: slope 1.38 to 1.6 uS
        up to about 1.0 V at tt, clipping near 1.2 V at 1.41 Id1, monotonic to 2.0 V at every
        corner. The loop overloads past about 0.82 V at tt and recovers.
-     - ``make transfer``; own rows ``overrange_foldback`` and ``overrange_recovery`` ({R7}).
+     - ``make transfer``; own rows ``overrange_foldback`` and ``overrange_recovery`` (fold-back 0 and recovery 0.07 and 0.23 %FS at tt and ss_cold, clean-clone run of 5a0f599; the ff_hot run stopped at the bench driver).
    * - R8
      - The comparator offset came from a deck that CI never ran.
      - serious
      - ``bench/cmp_offset.sp`` bisects the first decision after enable over ten alters; the
        sign-off configuration runs it over 30 seeds. ``bench/blocks/`` and its shell runners are
        deleted; no other documented figure came from them.
-     - Own row ``cmp_offset`` (sigma of 30 samples, at most 10 mV; {R8}).
+     - Own row ``cmp_offset`` (sigma of 30 samples, at most 10 mV; 7.23 mV, worst of 30 samples -15.8 mV, schematic, clean-clone run of 5a0f599).
 
 Review of the revised plan
 --------------------------
@@ -253,4 +253,4 @@ reviewer who had only the specification and the changed plan, by reading and han
      - Rows added for the new benches; the over-range levels were shortened to 24 cycles and
        the return to 64, and the whole-circuit runs use trtol = 20 (same bits as the 5 ns step
        over 30 cycles, V1 within 40 uV), so CI stays near 20 minutes on 8 cores.
-     - ``.ci/run`` time ({P9}).
+     - ``.ci/run`` time (29.9 minutes for the clean-clone run of 5a0f599, over the 22 minutes aimed at; open).

@@ -2,11 +2,12 @@ Error budget
 ============
 
 The budget splits SNDR at -6 dBFS (a 1 kHz tone of 0.4 Vpp differential, 141 mV rms) among the
-transconductor's HD3, the input noise, the integrators' leakage and the comparator's offset.
-Every figure below is from the schematic. The sign-off run is the clean-clone ``.ci/run`` of
-commit 28fd3e8 (figures listed with ``python3 scripts/collect_figures.py``); the recorded runs are in
-``doc/records``. The SNDR row itself is judged on the real-number model, which is not built yet,
-so the totals here are estimates that combine the lines as uncorrelated powers.
+transconductor's HD3, the input noise, the integrators' leakage and the comparator's offset. The
+transconductor core's figures are from its extracted layout, the rest of the circuit from the
+schematic. The sign-off figures are from the clean-clone ``.ci/run`` of commit 5a0f599; the
+recorded runs are in ``doc/records``. The SNDR row itself is judged on the real-number model,
+which is not built yet, so the totals here are estimates that combine the lines as uncorrelated
+powers.
 
 .. list-table::
    :header-rows: 1
@@ -17,56 +18,55 @@ so the totals here are estimates that combine the lines as uncorrelated powers.
      - ff_hot
      - Source
    * - Transconductor HD3 at 0.4 Vpp, 1 kHz
-     - -65.0 dBc
-     - -65.3 dBc
-     - -65.5 dBc
-     - hd3 bench, sign-off run
+     - -81.5 dBc
+     - -83.3 dBc
+     - -76.7 dBc
+     - hd3 bench, extracted core, sign-off run
    * - Worst HD3 of 30 mismatch samples
-     - -64.6 dBc
+     - -79.8 dBc
      -
      -
-     - hd3 bench, sign-off run
+     - hd3 bench, extracted core, sign-off run
    * - Worst HD2 of 30 mismatch samples
-     - -59.5 dBc
+     - -64.2 dBc
      -
      -
-     - hd3 bench, sign-off run
+     - hd3 bench, extracted core, sign-off run
    * - Input noise, 10 Hz to 4 kHz, thermal and flicker
-     - 230 uV, -55.8 dBc
-     - 161 uV, -58.9 dBc
-     - 365 uV, -51.8 dBc
-     - ``make noise``, an estimate from .noise
+     - 196 uV, -57.2 dBc
+     - 139 uV, -60.2 dBc
+     - 309 uV, -53.2 dBc
+     - ``make noise``, extracted core, an estimate from .noise
    * - Integrator DC gain, first and second
-     - 875, 385
-     - 1070, 378
-     - 485, 380
+     - 994, 385
+     - 1186, 378
+     - 562, 380
      - function bench's block runs, sign-off run
    * - Comparator offset (1 sigma, 30 samples)
-     - 6.2 mV
+     - 7.23 mV
      -
      -
-     - ``bench/blocks/athlix_cmp_mismatch.sp``
+     - cmp_offset bench, schematic, sign-off run
    * - SNDR, HD3 and noise combined
-     - 55.3 dB
-     - 58.0 dB
-     - 51.6 dB
+     - 57.2 dB
+     - 60.2 dB
+     - 53.2 dB
      - estimate
    * - SNDR, worst mismatch sample at tt
-     - 53.9 dB
+     - 56.4 dB
      -
      -
-     - estimate from the HD2 and HD3 lines
+     - estimate from the HD2, HD3 and noise lines
 
 Noise
 -----
 
-The input noise dominates at every corner and binds at ff_hot, where it is 8 dB over the plan's
--60 dBc line. It is mostly the flicker noise
-of the core's output path: each of its devices carries many times the signal current, because
-gm1 is the small difference of the two halves. The degenerated output sinks took the tt figure
-from 440 uV to about 210 uV on the way (``doc/design_notes.rst``). ngspice has no periodic noise
-analysis, so the clocked loop's own noise is not in these figures. Meeting the stretch bar of
-58 dB needs chopping or a larger core.
+The input noise dominates at every corner and binds at ff_hot, where it is 6.8 dB over the plan's
+-60 dBc line. It is mostly the flicker noise of the core's output path: each of its devices carries
+many times the signal current, because gm1 is the small difference of the two halves. gm1 was set
+as high as the range at ss_cold allows (below), which took the ff_hot figure from 365 uV to
+309 uV. ngspice has no periodic noise analysis, so the clocked loop's own noise is not in these
+figures. Meeting the stretch bar of 58 dB at ff_hot needs chopping or a larger core.
 
 Leakage
 -------
@@ -80,13 +80,14 @@ Comparator offset
 -----------------
 
 A comparator offset adds a DC term at the loop's quantiser, which the two integrators' gain divides
-down at the input; it moves no tone into the band. Its 6.2 mV (1 sigma, at most 12.9 mV in 30
-samples) is recorded from the comparator's own bench.
+down at the input; it moves no tone into the band. Its 7.23 mV (1 sigma, at most 15.8 mV in 30
+samples) comes from the sign-off configuration's own offset bench, so the model can take it from
+the same run.
 
 Offset and full scale
 ---------------------
 
-The transconductor's input offset over the 30 mismatch samples has a sigma of 27 mV (worst
-61 mV). gm1 follows the mobility itself, so g = gm1 Vfs / Id1 is 0.39 at tt, 0.53 at ss_cold and
-0.26 at ff_hot (function bench). A full-scale input plus a 3-sigma offset is therefore 63% of the
-DAC level at ss_cold, under the 85% at which the loop overloads.
+The transconductor's input offset over the 30 mismatch samples has a sigma of 29.5 mV (worst
+53 mV). gm1 follows the mobility itself, so g = gm1 Vfs / Id1 is 0.45 at tt, 0.60 at ss_cold and
+0.30 at ff_hot (function bench). A full-scale input plus a 3-sigma offset is therefore about 73%
+of the DAC level at ss_cold, under the 80% the plan allows and the 85% at which the loop overloads.

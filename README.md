@@ -52,38 +52,47 @@ the real-number model and the datasheet are not built yet; they are listed in `s
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one `signoff run` of commit
-28fd3e8 in a clean clone, as `.ci/run` makes it (its last line: SIGNOFF OPEN, with every open item
-on the pending list). Later commits changed no netlist; the final `.ci/run` repeats these figures.
-`python3 scripts/collect_figures.py` lists every figure a run printed.
+The figures below come from `signoff run signoff/athlix.toml` in the clean-clone `.ci/run` of
+commit 5a0f599, with the core simulated from its extraction and every other block from its
+schematic; the core's own configuration signed off with SIGNOFF PASS in the same run. That run
+ended SIGNOFF FAIL: several whole-circuit runs stopped on 'timestep too small' at the bench's
+clock driver, and the wakeup row misses at ff_hot. The driver's inner node has since been given a
+heavier wire load; the figures of the runs that finished are unchanged by it.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| wakeup (us) | at most 4 | 2.93 | 2.93 | 3.91 | met |
-| pd_current (uA) | at most 1 | 0.0022 | 0.0017 | 0.017 | met |
-| active_current (uA) | at most 400, tt | 134.8 | | | met |
-| hd3 (dBc) | at most -50 | -65.0 | -65.3 | -65.5 | met on the schematic; extraction pending |
-| hd3_mismatch (dBc), worst of 30 | at most -45, tt | -64.6 | | | met |
-| cmfb1_pm (deg) | at least 55 | 69.3 | 71.9 | 63.7 | met |
-| cmfb2_pm (deg) | at least 55 | 85.9 | 85.9 | 85.8 | met |
-| function_tt (%FS) | at most 3, tt | 0.43 | | | met |
-| function (%FS) | at most 3 | 0.43 | 0.38 | 0.41 | met |
-| function_swing (own row) | at most 1.6 | 1.10 | 1.14 | 1.06 | met |
-| agreement, sndr, decim_*, flow_* | | | | | not built yet |
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| wakeup (us) | at most 4 | 3.58 | crashed | 4.03 | extracted core | missed at ff_hot |
+| wakeup_ff_cold (us, ff, 3.6 V, -40 C) | at most 4 | | | crashed | extracted core | open |
+| pd_current (uA), worst of three clock cases | at most 1 | crashed | 7.4e-6 | 0.025 | extracted core | met where run |
+| active_current (uA) | at most 400, tt | crashed | | | extracted core | crashed; 139.3 in an earlier sign-off run of the same netlists with Magic's unmerged extraction |
+| hd3 (dBc) | at most -50 | -81.5 | -83.3 | -76.7 | extracted core | met |
+| hd3_mismatch (dBc), worst of 30 | at most -45, tt | -79.8 | | | extracted core | met |
+| cmfb1_pm (deg) | at least 55 | 69.3 | 71.4 | 65.6 | extracted core | met |
+| cmfb2_pm (deg) | at least 55 | 85.9 | 85.9 | 85.8 | extracted core | met |
+| function_tt, function (%FS) | at most 3 | 0.041 | 0.084 | 0.100 | extracted core | met |
+| function_swing (own row) | at most 1.6 | 1.33 | 1.28 | 1.20 | extracted core | met |
+| cmp_offset (mV), sigma of 30 | at most 10, tt | 7.23 | | | schematic | met |
+| overrange_foldback (%FS, own row) | at most 1 | 0 | 0 | crashed | extracted core | met where run |
+| overrange_recovery (%FS, own row) | at most 3 | 0.070 | 0.232 | crashed | extracted core | met where run |
+| agreement, sndr, decim_*, flow_* | | | | | | not built yet |
 
-Figures that explain them (function and hd3 benches, same runs):
+The drawn core (`signoff run signoff/athlix_gm_core.toml`, same run): DRC clean, LVS match,
+84,000 um2 (357.9 by 241.7 um with its guard ring), HD3 after extraction -81.5, -83.3 and
+-76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gm1 (uS) | 1.16 | 1.57 | 0.77 |
-| Id1, Id2 (uA) | 1.20, 1.50 | 1.20, 1.50 | 1.20, 1.50 |
-| g = gm1 0.4 V / Id1 | 0.39 | 0.53 | 0.26 |
-| first and second integrator DC gain | 875, 385 | 1070, 378 | 485, 380 |
-| uncorrected density at -0.4, 0, +0.4 V | -0.391, 0, 0.391 | -0.531, 0, 0.531 | -0.250, 0.016, 0.266 |
-| input offset, 30 mismatch samples (mV) | sigma 26.9, worst 61.4 | | |
-| HD2, worst mismatch sample (dBc) | -59.5 | | |
-| input noise 10 Hz to 4 kHz (uV rms, estimate) | 230 | 161 | 365 |
-| vddl current, active and power-down (uA) | 0.051, 0.038 | 0.044, 0.033 | 0.061, 0.046 |
+Figures that explain them (same run unless named):
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| gm1 (uS) | 1.36 | 1.80 | 0.91 | extracted core, hd3 bench |
+| g = gm1 0.4 V / Id1 | 0.45 | 0.60 | 0.30 | function bench |
+| Id1 (uA) | 1.20 | 1.20 | 1.20 | function bench |
+| first and second integrator DC gain | 994, 385 | 1186, 378 | 562, 380 | function bench |
+| input offset over 30 samples (mV) | sigma 29.5, worst 53.0 | | | hd3 bench |
+| HD2, worst of 30 samples (dBc) | -64.2 | | | hd3 bench |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 196 | 139 | 309 | `make noise`, extracted core |
+| vddl current, active and power-down (uA) | 0.052, 0.012 | 0.050, 0.010 | 0.062, 0.015 | supply bench |
+| LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` |
 
 ## Sign-off
 
