@@ -30,7 +30,7 @@ $(GDS): layout/athlix_gm_core.py
 # Magic's extraction of the drawn core, its parallel units merged for the models configuration
 extract: layout
 	signoff extract signoff/athlix_gm_core.toml
-	$(PYTHON) -m athlix.merge_extracted build/extracted/athlix_gm_core.spice \
+	$(PYTHON) -m athlix.merge_units build/extracted/athlix_gm_core.spice \
 	  build/extracted/athlix_gm_core.merged.spice
 
 # Own measurement of two of the kit's rules on the drawn core, and its picture

@@ -3,7 +3,7 @@
 import pytest
 
 from athlix import MeasureError
-from athlix.merge_extracted import main, merge
+from athlix.merge_units import main, merge
 
 NETLIST = """* test
 .subckt cell a b g vdd vss
@@ -56,7 +56,7 @@ def test_bad_input_fails(tmp_path):
 
 
 def test_small_caps_and_floating_metal_drop():
-    from athlix.merge_extracted import drop_small_caps
+    from athlix.merge_units import drop_small_caps
     text = NETLIST.replace("C0 a b 1f\n", "C0 a b 3f\nC1 a vss 0.5f\nC2 a island 1.5f\nRfloat0 island 0 1e15\n")
     reduced, share = drop_small_caps(text, 1e-15)
     print(reduced)
@@ -70,7 +70,7 @@ def test_small_caps_and_floating_metal_drop():
 
 
 def test_capacitor_without_value_fails():
-    from athlix.merge_extracted import drop_small_caps
+    from athlix.merge_units import drop_small_caps
     with pytest.raises(MeasureError):
         drop_small_caps(NETLIST.replace("C0 a b 1f", "C0 a b"), 1e-15)
     with pytest.raises(MeasureError):

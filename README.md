@@ -105,7 +105,7 @@ both configurations.
 
 The models configuration simulates the core from Magic's extraction with its parallel units merged
 as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left out
-(`scripts/athlix/merge_extracted.py`, 95% of the capacitance kept); whole-circuit runs then take
+(`scripts/athlix/merge_units.py`, 95% of the capacitance kept); whole-circuit runs then take
 half the time. The core's own configuration simulates Magic's netlist as it is.
 
 ## Use
