@@ -145,7 +145,7 @@ failing case in CI.
    * - R4
      - Nodes floated in power-down, and 1 TOhm on every node hid it.
      - serious
-     - Pull-downs with en low on v1p, v1n, cmc's sense sources (gm_cmfb), fp, fn (core), ka, kb
+     - Pull-downs with en low on v1p, v1n, cmc's sense sources (gm_cmfb), fp, fn (core), the replica sinks' gates kga, kgb
        (bias), the comparator's tail and the DAC's tail-to-cascode nodes; the core also pulls its
        pair sources, square-root gates and copies' drains to vdd and its sink-bias diodes to vss,
        because the extracted core's power-down operating point did not converge at -40 C without

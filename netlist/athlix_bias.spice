@@ -34,19 +34,26 @@ xrv1 vt vcm vdd rhigh w=0.5u l=110u
 xrv2 vcm vss vss rhigh w=0.5u l=110u
 
 * replica levels of the square-root gates during pre, at ten times the quiescent diode current
-* so that they pull the large gates down within the pulse; pulled to vdd between pulses
+* so that they pull the large gates down within the pulse; pulled to vdd between pulses. The sinks
+* are switched at their gates, because a drain switch let the drain fall to vss as pre ended and
+* kicked vbn down by 86 mV at ff_hot, which held the first integrator's common mode out for another
+* 0.5 us. The pass opens on pre before the inverted pre closes the pull-down, so vbn never sees it.
 xrra vdd ra vdd rppd w=1u l=12.3u
 xdra vsqa vsqa ra ra sg13_hv_pmos w=220u l=5u
-xnra vsqa pre ka vss sg13_hv_nmos w=20u l=0.5u
-xkra ka vbn vss vss sg13_hv_nmos w=50u l=5u
+xkra vsqa kga vss vss sg13_hv_nmos w=50u l=5u
+xgka kga pre vbn vss sg13_hv_nmos w=2u l=0.5u
+xzka kga preb vss vss sg13_hv_nmos w=1u l=0.5u
 xura vsqa pre vdd vdd sg13_hv_pmos w=1u l=0.5u
 xrrb vdd rb vdd rppd w=1u l=8.26u
 xdrb vsqb vsqb rb rb sg13_hv_pmos w=220u l=5u
-xnrb vsqb pre kb vss sg13_hv_nmos w=20u l=0.5u
-xkrb kb vbn vss vss sg13_hv_nmos w=50u l=5u
+xkrb vsqb kgb vss vss sg13_hv_nmos w=50u l=5u
+xgkb kgb pre vbn vss sg13_hv_nmos w=2u l=0.5u
+xzkb kgb preb vss vss sg13_hv_nmos w=1u l=0.5u
 xurb vsqb pre vdd vdd sg13_hv_pmos w=1u l=0.5u
-xpka ka enb vss vss sg13_hv_nmos w=0.5u l=0.5u
-xpkb kb enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* pre inverted for the sinks' gate pull-downs; pre is low in power-down, so they hold the gates low
+xpbn preb pre vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpbp preb pre vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * pre pulse of about 1.8 us: 1.5 uA from vbp charges 1 pF, so the pulse follows the reference,
 * not the temperature of a resistor, and it outlasts the bias lines' start so that the replicas
@@ -77,4 +84,5 @@ cwvsqb vsqb vss 20f
 cwenb enb vss 5f
 cwtb tb vss 5f
 cwtd td vss 5f
+cwpreb preb vss 5f
 .ends

@@ -2,6 +2,7 @@
 # Each block's shortest bench at the crossings of the specification's ranges
 
 import csv
+import re
 import shlex
 import subprocess
 import sys
@@ -12,6 +13,7 @@ from athlix.cli import note, run
 
 CONFIG = "bench/crossings/crossings.toml"
 OUT = record.ROOT / "build" / "crossings"
+VERDICT = re.compile(r"^row (\S+), (.+)$")
 
 # Bench, and the blocks it is the shortest bench for
 BENCHES = {
@@ -40,20 +42,21 @@ def command(name, corner, settings):
     return words
 
 
-def rows_of(name):
-    """Return the rows that the run judged, from its values.csv, with their status from table.md."""
-    folder = OUT / name / "spec"
-    values = folder / "values.csv"
+def rows_of(name, output):
+    """Return the figures that the run wrote to its values.csv, and each row's verdict line."""
+    values = OUT / name / "spec" / "values.csv"
     if not values.is_file():
         raise MeasureError(f"{values}: no values; the run did not finish")
     with open(values) as handle:
         found = [row for row in csv.DictReader(handle) if "sample" not in row["where"]]
-    status = {}
-    for line in (folder / "table.md").read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 8 and cells[0] not in ("Row", "---"):
-            status[cells[0]] = cells[7]
-    return found, status
+    verdicts = {}
+    for line in output.splitlines():
+        match = VERDICT.match(line)
+        if match:
+            verdicts[match.group(1)] = match.group(2)
+    if not verdicts:
+        raise MeasureError(f"{name}: signoff sim printed no row verdicts")
+    return found, verdicts
 
 
 def one(crossing):
@@ -63,20 +66,26 @@ def one(crossing):
     done = subprocess.run(words, cwd=record.ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").parent.mkdir(parents=True, exist_ok=True)
     (OUT / f"{name}.log").write_text(done.stdout + done.stderr)
-    found, status = rows_of(name)
+    found, verdicts = rows_of(name, done.stdout)
+    base = {"crossing": name, "conditions": what}
     rows = []
     for row in found:
-        rows.append({"crossing": name, "conditions": what, "row": row["row"], "where": row["where"],
-                     "value": row["value"], "unit": row["unit"], "netlist": row["netlist"],
+        rows.append({**base, "row": row["row"], "where": row["where"], "value": row["value"],
+                     "unit": row["unit"], "netlist": row["netlist"],
+                     "verdict": verdicts.get(row["row"], "no verdict printed"),
                      "command": shlex.join(words)})
-    note(f"{name}: {len(rows)} figures, exit {done.returncode}")
-    return rows, status
+
+    # Keep the rows that gave no figure, with the reason the run printed
+    for missing in sorted(set(verdicts) - {row["row"] for row in found}):
+        rows.append({**base, "row": missing, "where": corner, "value": "", "unit": "",
+                     "netlist": "", "verdict": verdicts[missing], "command": shlex.join(words)})
+    note(f"{name}: {len(rows)} rows, exit {done.returncode}")
+    return rows
 
 
 def main(argv):
     OUT.mkdir(parents=True, exist_ok=True)
-    results = [one(crossing) for crossing in CROSSINGS]
-    rows = [row for found, _ in results for row in found]
+    rows = [row for crossing in CROSSINGS for row in one(crossing)]
     if not rows:
         raise MeasureError("no crossing run gave a figure")
     record.write_csv("crossings", rows, [
