@@ -54,9 +54,9 @@ cle en_l 0 10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4 trtol=20
-* Take the power-down operating point by a transient of 10 ns steps where Newton, gmin and source
-* stepping stop, as they do on a NaN from the kit's resistor model at ss, 3.0 V, -40 C
-optran 1 1 1 10n 2u 0
+* Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
+* gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C
+optran 0 0 0 1n 2u 0
 save i(vdd) i(vddl)
 tran 5n 74.3u 0 10n
 meas tran irun avg i(vdd) from=2u to=10.2u

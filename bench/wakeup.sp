@@ -54,9 +54,9 @@ clb doutb 0 10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4 trtol=20
-* Take the power-down operating point by a transient of 10 ns steps where Newton, gmin and source
-* stepping stop, as they do on a NaN from the kit's resistor model at ss, 3.0 V, -40 C
-optran 1 1 1 10n 2u 0
+* Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
+* gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C
+optran 0 0 0 1n 2u 0
 save v(xa.vbn) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
 + v(xa.v1p) v(xa.v1n) v(xa.v2p) v(xa.v2n) v(xa.xint1.cmc)
 + v(xa.xint1.xcore.g1a) v(xa.xint1.xcore.g2a) v(xa.xint1.xcore.g1b) v(xa.xint1.xcore.g2b)
