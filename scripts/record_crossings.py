@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Each block's shortest bench at the crossings of the specification's ranges
 
+import concurrent.futures
 import csv
 import re
 import shlex
@@ -26,27 +27,36 @@ BENCHES = {
     "wakeup": "athlix_bias start-up, pre, both integrators' common mode",
 }
 
-# Name, corner, settings of --at, what it is
+# Runs at each crossing: the comparator's row is over mismatch samples alone, and signoff sim
+# gives every bench of a run the samples asked for, so it runs apart
+PARTS = [
+    ("nominal", ["hd3", "cmfb", "supply", "wakeup"], 0),
+    ("mismatch", ["cmp_offset"], SAMPLES),
+]
+
+# Name, corner, settings of --at, what it is; vddl keeps the corner's value, because a setting of
+# it stops every bench that does not use it
 CROSSINGS = [
     ("slow_cold", "ss_cold", [], "ss, 3.0 V, -40 C, passives wcs"),
-    ("fast_hot_low_supply", "ff_hot", ["vdd=3.0", "vddl=1.08"], "ff, 3.0 V, 125 C, passives bcs"),
+    ("fast_hot_low_supply", "ff_hot", ["vdd=3.0"], "ff, 3.0 V (vddl 1.32 V), 125 C, passives bcs"),
     ("fast_cold_high_supply", "ff_hot", ["temp=-40"], "ff, 3.6 V, -40 C, passives bcs"),
     ("fast_mos_slow_passives", "ff_wcs", [], "ff, 3.6 V, 125 C, passives wcs"),
     ("slow_mos_fast_passives", "ss_bcs", [], "ss, 3.0 V, -40 C, passives bcs"),
 ]
+WORKERS = 4
 
 
-def command(name, corner, settings):
-    words = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", str(SAMPLES),
-             "-j", str(record.JOBS), "--out", f"build/crossings/{name}"]
+def command(folder, benches, samples, corner, settings):
+    words = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", str(samples),
+             "-j", "2", "--out", str(folder.relative_to(record.ROOT))]
     for setting in settings:
         words += ["--at", setting]
     return words
 
 
-def rows_of(name, output):
+def rows_of(folder, output):
     """Return the figures that the run wrote to its values.csv, and each row's verdict line."""
-    values = OUT / name / "spec" / "values.csv"
+    values = folder / "spec" / "values.csv"
     if not values.is_file():
         raise MeasureError(f"{values}: no values; the run did not finish")
     with open(values) as handle:
@@ -57,18 +67,20 @@ def rows_of(name, output):
         if match:
             verdicts[match.group(1)] = match.group(2)
     if not verdicts:
-        raise MeasureError(f"{name}: signoff sim printed no row verdicts")
+        raise MeasureError(f"{folder}: signoff sim printed no row verdicts")
     return found, verdicts
 
 
-def one(crossing):
+def one(crossing, part):
     name, corner, settings, what = crossing
-    words = command(name, corner, settings)
-    note(f"{name}: {shlex.join(words)}")
+    label, benches, samples = part
+    folder = OUT / name / label
+    words = command(folder, benches, samples, corner, settings)
+    note(f"{name} {label}: {shlex.join(words)}")
     done = subprocess.run(words, cwd=record.ROOT, capture_output=True, text=True)
-    (OUT / f"{name}.log").parent.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{name}.log").write_text(done.stdout + done.stderr)
-    found, verdicts = rows_of(name, done.stdout)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(done.stdout + done.stderr)
+    found, verdicts = rows_of(folder, done.stdout)
     base = {"crossing": name, "conditions": what}
     rows = []
     for row in found:
@@ -81,13 +93,16 @@ def one(crossing):
     for missing in sorted(set(verdicts) - {row["row"] for row in found}):
         rows.append({**base, "row": missing, "where": corner, "value": "", "unit": "",
                      "netlist": "", "verdict": verdicts[missing], "command": shlex.join(words)})
-    note(f"{name}: {len(rows)} rows, exit {done.returncode}")
+    note(f"{name} {label}: {len(rows)} rows, exit {done.returncode}")
     return rows
 
 
 def main(argv):
     OUT.mkdir(parents=True, exist_ok=True)
-    rows = [row for crossing in CROSSINGS for row in one(crossing)]
+    tasks = [(crossing, part) for crossing in CROSSINGS for part in PARTS]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda task: one(*task), tasks))
+    rows = [row for found in results for row in found]
     if not rows:
         raise MeasureError("no crossing run gave a figure")
     record.write_csv("crossings", rows, [
