@@ -41,14 +41,14 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 # Every bench at the typical corner and the results table
-typical: setup layout
+typical: setup extract
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	$(PYTHON) scripts/results_table.py $(BENCHES)
 
 # One bench at one corner
-sim: layout
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The whole sign-off run on every configuration, as CI runs it
@@ -71,7 +71,7 @@ headroom: setup
 transfer: setup
 	$(PYTHON) scripts/record_transfer.py
 
-crossings: setup layout
+crossings: setup extract
 	$(PYTHON) scripts/record_crossings.py
 
 records: sweep-hd3 noise headroom transfer crossings layout-rules

@@ -53,6 +53,9 @@ cle en_l 0 10f
 
 .control
 set num_threads=1
+* Gear integration. At -40 C ngspice now and then stops on a NaN ('timestep too small' at
+* the clock driver, the first free node) at an instant that moves with every change of the
+* deck; such a run is run again with the trapezoidal rule
 option method=gear reltol=1e-4 trtol=20
 * Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
 * gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C

@@ -43,13 +43,15 @@ xmt2 s2 vbn vss vss sg13_hv_nmos w=6u l=5u ng=6
 * degeneration, 61 kOhm rppd for its low tempco
 xrs s1 s2 vss rppd w=0.5u l=119u
 
-* fixed loads, six 1 uA units each
-xlfp cpp vbp vdd vdd sg13_hv_pmos w=24u l=5u ng=6
-xlfn cpn vbp vdd vdd sg13_hv_pmos w=24u l=5u ng=6
+* fixed loads, four 1 uA units each
+xlfp cpp vbp vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+xlfn cpn vbp vdd vdd sg13_hv_pmos w=16u l=5u ng=4
 
-* controlled loads, 0.75 of the y diode (1.5 uA nominal, 0 to 3 uA)
-xlcp cpp y vdd vdd sg13_hv_pmos w=1.5u l=2u
-xlcn cpn y vdd vdd sg13_hv_pmos w=1.5u l=2u
+* controlled loads, 1.75 of the y diode (3.5 uA nominal of the 7.5 uA a side). Half the load
+* current under control gives the common-mode loop 2.3 times the gain of a 1.5 uA share, which
+* left the common mode wandering 20 mV with V2's swing at ff, 3.0 V, -40 C
+xlcp cpp y vdd vdd sg13_hv_pmos w=3.5u l=2u
+xlcn cpn y vdd vdd sg13_hv_pmos w=3.5u l=2u
 
 * cascodes, wide so the loads keep 0.2 V above Vdsat
 xkp outp vbpc cpp vdd sg13_hv_pmos w=20u l=2u

@@ -111,7 +111,9 @@ def main(argv):
         f"column gives the exact call. Rows over mismatch samples take {SAMPLES} samples here, where",
         "sign-off takes 30, so their sigma and worst case are rougher. The verdict column is the",
         "line signoff sim printed for the row against the sign-off configuration's limits; failures",
-        "are listed in doc/design_notes.rst and signoff/pending. Benches and the blocks",
+        "are listed in doc/design_notes.rst and signoff/pending. The netlist column is signoff's:",
+        "it says schematic because the blocks other than the core have no layout, while the core",
+        "is simulated from its merged extraction in every run. Benches and the blocks",
         "they stand for: " + "; ".join(f"{bench} ({blocks})" for bench, blocks in BENCHES.items())])
 
 

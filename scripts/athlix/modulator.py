@@ -228,6 +228,9 @@ clc clk_l 0 10f
 cle en_l 0 10f
 .control
 set num_threads=1
+* Gear integration. At -40 C ngspice now and then stops on a NaN ('timestep too small' at
+* the clock driver, the first free node) at an instant that moves with every change of the
+* deck; such a run is run again with the trapezoidal rule
 option method=gear reltol=1e-4 trtol=20
 * Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
 * gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C
@@ -247,13 +250,18 @@ wrdata {name}.dat v(dout) v1 v2
 def whole(folder, name, inputs, stop):
     """Run the whole modulator and return its waveforms: dout, V1 and V2 differential.
 
-    A run that stops on 'timestep too small' is run once more with steps of half the size.
+    A run that stops on 'timestep too small' is run once more with the trapezoidal rule in
+    place of gear.
     """
+    body = whole_body(name, inputs, stop, 2e-9, 10e-9)
     try:
-        spice.run(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9))
+        spice.run(folder, name, body)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        note(f"{name}: timestep too small, running again with 1 ns steps")
-        spice.run(folder, name, whole_body(name, inputs, stop, 1e-9, 5e-9))
+        # Keep the first run's message in its own log; every figure comes from the second run
+        note(f"{name}: gear stopped before the end ({name}.gear.log); "
+             "running again with the trapezoidal rule")
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
+        spice.run(folder, name, body.replace("method=gear", "method=trap", 1))
     return read_wrdata(Path(folder) / f"{name}.dat")
