@@ -9,11 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from athlix import MeasureError, spice
-from athlix.cli import figure, note, run, signoff_dir
+from athlix.cli import figure, run, signoff_dir
 
 STANDALONE = re.compile(r"\s*\.(lib|end)\b|\s*\.include\s+\S*netlist/", re.I)
 INCLUDE = re.compile(r"\s*\.include\s+(\S+)\s*$", re.I)
-METHOD = re.compile(r"\bmethod=gear\b", re.I)
 
 
 def body_of(deck):
@@ -28,29 +27,6 @@ def body_of(deck):
             line = f".include {(Path(deck).parent / include[1]).resolve()}"
         lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def alternate(body):
-    """Return the body with trapezoidal integration in place of gear on its one option line."""
-    found = METHOD.findall(body)
-    if len(found) != 1:
-        raise MeasureError(f"the deck sets method=gear {len(found)} times, not once")
-    return METHOD.sub("method=trap", body)
-
-
-def simulate(folder, name, body):
-    """Run the body; once more with the trapezoidal rule if ngspice stops on 'timestep too
-    small'. Both runs stay in the folder's log under their own names."""
-    try:
-        return spice.run(folder, name, body)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # Keep the first run's message in its own log; every figure comes from the second run
-        note(f"{name}: gear stopped before the end ({name}.gear.log); "
-             "running again with the trapezoidal rule")
-        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
-        return spice.run(folder, name, alternate(body))
 
 
 def measure(argv):
@@ -70,7 +46,7 @@ def measure(argv):
 
     # Run in the folder that signoff gives this corner
     folder = Path(signoff_dir())
-    log = simulate(folder, deck.stem, body_of(deck))
+    log = spice.run_gear_then_trap(folder, deck.stem, body_of(deck))
 
     # Print the figures that the deck printed; each must be there
     for name, value in spice.values(log, [name.lower() for name in names]).items():

@@ -28,7 +28,8 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
      - blocking
      - In this core gm1 follows beta itself (K0 times a resistor-set shift), so gm1 was set
        from the ss_cold figure: g = 0.46 at tt, 0.61 at ss_cold and 0.31 at ff_hot. Full scale
-       plus a 3-sigma offset reaches 74% of the DAC level at ss_cold.
+       plus a 3-sigma offset reaches 77% of the DAC level at ss_cold (offset sigma 37.2 mV, hd3
+       bench, clean-clone run of f1ee91d).
      - Rows ``function`` and ``function_tt`` convert -0.4, 0 and +0.4 V at every corner; the
        hd3 bench prints the input offset of every mismatch sample.
    * - DR3
@@ -74,18 +75,19 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
      - The pre pulse (about 1.8 us, timed by a reference current) drives every square-root gate
        to a replica level, which runs at ten times the quiescent current during the pulse, and
        shorts each integrator's outputs.
-     - Row ``wakeup`` at every corner (met: 2.9 us at tt and ss_cold, 3.9 us at ff_hot).
+     - Row ``wakeup`` at every corner (met: 2.51, 3.04 and 3.15 us at tt, ss_cold and ff_hot,
+       extracted core, clean-clone run of f1ee91d).
    * - C1
      - The charge-balanced density passes with the inner feedback wired the wrong way, because
        the correction removes any bit pattern's error while V1 does not clip.
      - serious
      - The function bench prints the uncorrected densities, and the peak V1 and V2 inside the
        window against the ideal loop run with the same block figures.
-     - Row ``function_swing`` (own row, at most 1.6 times the ideal loop's swing; 1.06 to 1.14
-       measured). The planted fault ``swapped_inner_feedback`` swaps op2 and on2: density error
-       0.43 %FS, still passing, and swing ratio 7.6, failing (patched copy at tt); the faults
-       check of ``make signoff`` catches it. ``tests/test_loop.py`` and
-       ``tests/test_function_bench.py`` show the same on the ideal loop.
+     - Row ``function_swing`` (own row, at most 1.6 times the ideal loop's swing; 1.11 to 1.35
+       measured in the clean-clone run of f1ee91d). The planted fault ``swapped_inner_feedback``
+       swaps op2 and on2 and is judged by the wakeup row, which it fails at every corner (20.1 us,
+       never settled, same run). ``tests/test_loop.py`` and ``tests/test_function_bench.py`` show
+       the density passing and the swing failing on the ideal loop.
    * - C2
      - The decimator misses a power-down when the clock stops or en is low for less than two
        clock periods, and then mixes old and new samples.
@@ -127,14 +129,20 @@ failing case in CI.
        is synchronous. A gated clock pulse running when en falls is cut about 0.8 ns later;
        q and qb are held by en at once, so the cut decision never reaches the DAC.
      - Row ``pd_current``: the supply bench prints ``pd_running_ua``, ``pd_stopped_high_ua`` and
-       ``pd_stopped_low_ua`` and judges the worst (0.025 uA worst at ff_hot with the clock running, extracted core, clean-clone run of 5a0f599; 3.3 to 3.9 nA for the comparator alone in all three clock cases).
+       ``pd_stopped_low_ua`` and judges the worst (0.043 uA at ff_hot with the clock running,
+       0.031 uA stopped high, extracted core, clean-clone run of f1ee91d).
    * - R2
      - Wake-up at ff, 3.6 V, -40 C never settled: the second integrator's common mode moved
        10 to 50 mV with the bit pattern, because V2 swung close to the sense pairs' linear range.
+       The crossings run later showed the same at ff, 3.0 V, -40 C (8.58 us), where the common
+       mode sat 25 to 45 mV high and moved with V2's swing.
      - blocking
      - C2 raised from 5 pF to 10 pF. The 1-bit loop ignores V2's scale, so the swing halves and the
-       loop is unchanged.
-     - Own row ``wakeup_ff_cold`` (wakeup at ff_hot with temp -40 C, not yet met: the run at this crossing stopped at the bench driver, and the wakeup row itself reads 4.03 us at ff_hot, so wake-up is open).
+       loop is unchanged. The common-mode loop's controlled loads now carry 3.5 of the 7.5 uA a
+       side (1.5 before), which gives that loop 2.3 times the gain.
+     - Own rows ``wakeup_ff_cold`` (ff_hot with temp -40 C, 2.67 us) and
+       ``wakeup_ff_cold_low_supply`` (ff_hot with temp -40 C and vdd 3.0 V, 2.23 us), extracted
+       core, clean-clone run of f1ee91d; ``make crossings``.
    * - R3
      - The wake-up figure took whole periods and read 3.91 us for a node 13.5 mV off at 4 us.
      - serious
@@ -145,26 +153,28 @@ failing case in CI.
    * - R4
      - Nodes floated in power-down, and 1 TOhm on every node hid it.
      - serious
-     - Pull-downs with en low on v1p, v1n, cmc's sense sources (gm_cmfb), fp, fn (core), the replica sinks' gates kga, kgb
-       (bias), the comparator's tail and the DAC's tail-to-cascode nodes; the core also pulls its
-       pair sources, square-root gates and copies' drains to vdd and its sink-bias diodes to vss,
-       because the extracted core's power-down operating point did not converge at -40 C without
-       them. No deck has ``.option rshunt``. The core and the DAC gained an ``en`` port, the DAC
-       a ``vdd`` port.
+     - Pull-downs with en low on v1p, v1n, cmc's sense sources (gm_cmfb), fp, fn (core), the replica
+       sinks' gates kga, kgb (bias), the comparator's tail and the DAC's tail-to-cascode nodes; the
+       core also pulls its pair sources, square-root gates and copies' drains to vdd and its
+       sink-bias diodes to vss, because the extracted core's power-down operating point did not
+       converge at -40 C without them. No deck has ``.option rshunt``. The core and the DAC gained
+       an ``en`` port, the DAC a ``vdd`` port.
      - Every whole-circuit bench starts in power-down at every corner, without the shunt.
    * - R5
      - Clock, enable and the reference switch came from ideal sources.
      - serious
      - ``bench/drivers.spice``: an inverter pair of sg13_hv devices on its own vdd-level supply
        drives clk and en in every whole-circuit bench; the reference switch takes its gate from the
-       driver's inverted enable.
+       driver's inverted enable. At -40 C ngspice now and then stops these decks on a NaN; a
+       stopped run is run again with the trapezoidal rule (``bench/deck.py``,
+       ``scripts/athlix/modulator.py``, see the design notes).
      - wakeup, supply, function and overrange benches.
    * - R6
      - The pairs ran 10 and 7 uA with equal K0, so IP1 K01 = IP2 K02 did not hold.
      - serious
      - Equal halves (both tails 10 uA, both pairs 20/106 um), gm set by shifts of 32 and 21.5 um.
        Every point of the recorded sweep keeps the condition; ratios 0.8 and 0.7 lost 13 dB or
-       more of HD3. Full scale plus 3 sigma of offset is 74% of the DAC level at ss_cold.
+       more of HD3. Full scale plus 3 sigma of offset is 77% of the DAC level at ss_cold.
      - ``make sweep-hd3`` (``doc/records/hd3_sweep.csv``); rows ``hd3`` and ``hd3_mismatch``.
    * - R7
      - The slope rises past full scale while the netlist and DR3 said it flattened.
@@ -172,14 +182,17 @@ failing case in CI.
      - The netlist comment now gives what ``doc/records/transfer.csv`` shows: slope 1.38 to 1.6 uS
        up to about 1.0 V at tt, clipping near 1.2 V at 1.41 Id1, monotonic to 2.0 V at every
        corner. The loop overloads past about 0.82 V at tt and recovers.
-     - ``make transfer``; own rows ``overrange_foldback`` and ``overrange_recovery`` (fold-back 0 and recovery 0.07 and 0.23 %FS at tt and ss_cold, clean-clone run of 5a0f599; the ff_hot run stopped at the bench driver).
+     - ``make transfer``; own rows ``overrange_foldback`` and ``overrange_recovery`` (fold-back 0
+       at every corner, recovery 0.016, 0.226 and 0.062 %FS at tt, ss_cold and ff_hot, clean-clone
+       run of f1ee91d).
    * - R8
      - The comparator offset came from a deck that CI never ran.
      - serious
      - ``bench/cmp_offset.sp`` bisects the first decision after enable over ten alters; the
        sign-off configuration runs it over 30 seeds. ``bench/blocks/`` and its shell runners are
        deleted; no other documented figure came from them.
-     - Own row ``cmp_offset`` (sigma of 30 samples, at most 10 mV; 7.23 mV, worst of 30 samples -15.8 mV, schematic, clean-clone run of 5a0f599).
+     - Own row ``cmp_offset`` (sigma of 30 samples, at most 10 mV; 7.23 mV, worst of 30 samples
+       -15.8 mV, schematic, clean-clone run of f1ee91d).
 
 Review of the revised plan
 --------------------------
@@ -209,7 +222,7 @@ reviewer who had only the specification and the changed plan, by reading and han
      - Output-path mismatch eats the loop's range.
      - serious
      - Measured, not estimated: input offset sigma over 30 seeds is taken into the range check;
-       full scale plus 3 sigma is 74% of the DAC level at ss_cold.
+       full scale plus 3 sigma is 77% of the DAC level at ss_cold.
      - hd3 bench's ``offset_mv`` over 30 samples.
    * - P3
      - Clocked power-down current and the bench drivers' current could reach the 1 uA limit.
@@ -253,4 +266,4 @@ reviewer who had only the specification and the changed plan, by reading and han
      - Rows added for the new benches; the over-range levels were shortened to 24 cycles and
        the return to 64, and the whole-circuit runs use trtol = 20 (same bits as the 5 ns step
        over 30 cycles, V1 within 40 uV), so CI stays near 20 minutes on 8 cores.
-     - ``.ci/run`` time (29.9 minutes for the clean-clone run of 5a0f599, over the 22 minutes aimed at; open).
+     - ``.ci/run`` time: 14.1 minutes on 8 cores for the clean-clone run of f1ee91d.

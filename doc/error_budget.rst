@@ -4,7 +4,7 @@ Error budget
 The budget splits SNDR at -6 dBFS (a 1 kHz tone of 0.4 Vpp differential, 141 mV rms) among the
 transconductor's HD3, the input noise, the integrators' leakage and the comparator's offset. The
 transconductor core's figures are from its extracted layout, the rest of the circuit from the
-schematic. The sign-off figures are from the clean-clone ``.ci/run`` of commit 5a0f599; the
+schematic. The sign-off figures are from the clean-clone ``.ci/run`` of commit f1ee91d; the
 recorded runs are in ``doc/records``. The SNDR row itself is judged on the real-number model,
 which is not built yet, so the totals here are estimates that combine the lines as uncorrelated
 powers.
@@ -23,12 +23,12 @@ powers.
      - -76.7 dBc
      - hd3 bench, extracted core, sign-off run
    * - Worst HD3 of 30 mismatch samples
-     - -79.8 dBc
+     - -79.7 dBc
      -
      -
      - hd3 bench, extracted core, sign-off run
    * - Worst HD2 of 30 mismatch samples
-     - -64.2 dBc
+     - -64.6 dBc
      -
      -
      - hd3 bench, extracted core, sign-off run
@@ -38,9 +38,9 @@ powers.
      - 309 uV, -53.2 dBc
      - ``make noise``, extracted core, an estimate from .noise
    * - Integrator DC gain, first and second
-     - 994, 385
-     - 1186, 378
-     - 562, 380
+     - 994, 384
+     - 1189, 378
+     - 561, 380
      - function bench's block runs, sign-off run
    * - Comparator offset (1 sigma, 30 samples)
      - 7.23 mV
@@ -53,7 +53,7 @@ powers.
      - 53.2 dB
      - estimate
    * - SNDR, worst mismatch sample at tt
-     - 56.4 dB
+     - 56.5 dB
      -
      -
      - estimate from the HD2, HD3 and noise lines
@@ -87,7 +87,9 @@ the same run.
 Offset and full scale
 ---------------------
 
-The transconductor's input offset over the 30 mismatch samples has a sigma of 29.5 mV (worst
-53 mV). gm1 follows the mobility itself, so g = gm1 Vfs / Id1 is 0.45 at tt, 0.60 at ss_cold and
-0.30 at ff_hot (function bench). A full-scale input plus a 3-sigma offset is therefore about 73%
-of the DAC level at ss_cold, under the 80% the plan allows and the 85% at which the loop overloads.
+The transconductor's input offset over the 30 mismatch samples has a sigma of 37.2 mV (worst
+93 mV, hd3 bench, extracted core). gm1 follows the mobility itself, so g = gm1 Vfs / Id1 is 0.45
+at tt, 0.60 at ss_cold and 0.30 at ff_hot (function bench). A full-scale input plus a 3-sigma
+offset is therefore about 77% of the DAC level at ss_cold, under the 80% the plan allows and the
+85% at which the loop overloads. The offset is reported untrimmed. It moves no tone into the
+band, but a reading of an absolute voltage carries it.

@@ -6,7 +6,6 @@ import os
 from pathlib import Path
 
 from athlix import MeasureError, spice
-from athlix.cli import note
 from athlix.decks import INT1_WITH_INPUT
 from athlix.waveform import read_wrdata
 
@@ -253,15 +252,5 @@ def whole(folder, name, inputs, stop):
     A run that stops on 'timestep too small' is run once more with the trapezoidal rule in
     place of gear.
     """
-    body = whole_body(name, inputs, stop, 2e-9, 10e-9)
-    try:
-        spice.run(folder, name, body)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # Keep the first run's message in its own log; every figure comes from the second run
-        note(f"{name}: gear stopped before the end ({name}.gear.log); "
-             "running again with the trapezoidal rule")
-        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
-        spice.run(folder, name, body.replace("method=gear", "method=trap", 1))
+    spice.run_gear_then_trap(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9))
     return read_wrdata(Path(folder) / f"{name}.dat")

@@ -16,6 +16,7 @@ _ERROR = re.compile(
     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
     r"Too (few|many) parameters for subcircuit", re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+_GEAR = re.compile(r"\bmethod=gear\b", re.I)
 
 
 class SimulationError(MeasureError):
@@ -96,6 +97,30 @@ def run(folder, name, body, minutes=30, models=None, netlist=None):
         detail = "; ".join(found[:3]) or f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail}; see {folder / (name + '.log')}")
     return log
+
+
+def with_trap(body):
+    """Return the body with trapezoidal integration in place of gear on its one option line."""
+    found = _GEAR.findall(body)
+    if len(found) != 1:
+        raise MeasureError(f"the deck sets method=gear {len(found)} times, not once")
+    return _GEAR.sub("method=trap", body)
+
+
+def run_gear_then_trap(folder, name, body):
+    """Run a whole-circuit body with gear, and once more with the trapezoidal rule if ngspice
+    stops it on 'timestep too small' (a NaN at -40 C, see the design notes)."""
+    try:
+        return run(folder, name, body)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+    # Keep the first run's message in its own log; every figure comes from the second run
+    note(f"{name}: gear stopped before the end ({name}.gear.log); "
+         "running again with the trapezoidal rule")
+    (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
+    return run(folder, name, with_trap(body))
 
 
 def values(log, names):

@@ -52,47 +52,60 @@ the real-number model and the datasheet are not built yet; they are listed in `s
 
 ## Results
 
-The figures below come from `signoff run signoff/athlix.toml` in the clean-clone `.ci/run` of
-commit 5a0f599, with the core simulated from its extraction and every other block from its
-schematic; the core's own configuration signed off with SIGNOFF PASS in the same run. That run
-ended SIGNOFF FAIL: several whole-circuit runs stopped on 'timestep too small' at the bench's
-clock driver, and the wakeup row misses at ff_hot. The driver's inner node has since been given a
-heavier wire load; the figures of the runs that finished are unchanged by it.
+The figures below come from the clean-clone `.ci/run` of commit f1ee91d (14.1 minutes on 8
+cores), which ended SIGNOFF OPEN for `signoff/athlix.toml` (every failed row is a pending row of
+the model or the decimator, not built yet) and SIGNOFF PASS for `signoff/athlix_gm_core.toml`.
+In the models configuration the core is simulated from its extraction and every other block
+from its schematic; signoff's own table calls such a run schematic, after its weakest netlist.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| wakeup (us) | at most 4 | 3.58 | crashed | 4.03 | extracted core | missed at ff_hot |
-| wakeup_ff_cold (us, ff, 3.6 V, -40 C) | at most 4 | | | crashed | extracted core | open |
-| pd_current (uA), worst of three clock cases | at most 1 | crashed | 7.4e-6 | 0.025 | extracted core | met where run |
-| active_current (uA) | at most 400, tt | crashed | | | extracted core | crashed; 139.3 in an earlier sign-off run of the same netlists with Magic's unmerged extraction |
-| hd3 (dBc) | at most -50 | -81.5 | -83.3 | -76.7 | extracted core | met |
-| hd3_mismatch (dBc), worst of 30 | at most -45, tt | -79.8 | | | extracted core | met |
-| cmfb1_pm (deg) | at least 55 | 69.3 | 71.4 | 65.6 | extracted core | met |
-| cmfb2_pm (deg) | at least 55 | 85.9 | 85.9 | 85.8 | extracted core | met |
-| function_tt, function (%FS) | at most 3 | 0.041 | 0.084 | 0.100 | extracted core | met |
-| function_swing (own row) | at most 1.6 | 1.33 | 1.28 | 1.20 | extracted core | met |
+| wakeup (us) | at most 4 | 2.51 | 3.04 | 3.15 | extracted core | met |
+| wakeup_ff_cold (us, own row, ff, 3.6 V, -40 C) | at most 4 | | | 2.67 | extracted core | met |
+| wakeup_ff_cold_low_supply (us, own row, ff, 3.0 V, -40 C) | at most 4 | | | 2.23 | extracted core | met |
+| pd_current (uA), worst of three clock cases | at most 1 | 0.014 | 0.011 | 0.043 | extracted core | met |
+| active_current (uA) | at most 400, tt | 139.3 | | | extracted core | met |
+| hd3 and hd3_stretch (dBc) | at most -50 and -60 | -81.5 | -83.3 | -76.7 | extracted core | met |
+| hd3_mismatch (dBc), worst of 30 | at most -45, tt | -79.7 | | | extracted core | met |
+| cmfb1_pm (deg) | at least 55 | 69.1 | 71.2 | 65.5 | extracted core | met |
+| cmfb2_pm (deg) | at least 55 | 78.9 | 79.8 | 78.1 | extracted core | met |
+| function_tt, function (%FS) | at most 3 | 0.041 | 0.086 | 0.098 | extracted core | met |
+| function_swing (own row) | at most 1.6 | 1.25 | 1.35 | 1.11 | extracted core | met |
 | cmp_offset (mV), sigma of 30 | at most 10, tt | 7.23 | | | schematic | met |
-| overrange_foldback (%FS, own row) | at most 1 | 0 | 0 | crashed | extracted core | met where run |
-| overrange_recovery (%FS, own row) | at most 3 | 0.070 | 0.232 | crashed | extracted core | met where run |
+| overrange_foldback (%FS, own row) | at most 1 | 0 | 0 | 0 | extracted core | met |
+| overrange_recovery (%FS, own row) | at most 3 | 0.016 | 0.226 | 0.062 | extracted core | met |
 | agreement, sndr, decim_*, flow_* | | | | | | not built yet |
 
 The drawn core (`signoff run signoff/athlix_gm_core.toml`, same run): DRC clean, LVS match,
-84,000 um2 (357.9 by 241.7 um with its guard ring), HD3 after extraction -81.5, -83.3 and
--76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS.
+86,622 um2 as signoff measures it (357.9 by 241.7 um with its guard ring), HD3 after extraction
+-81.5, -83.3 and -76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS. The
+planted inner-feedback fault is caught by the wakeup row (20.1 us, never settled, at all three
+corners).
 
 Figures that explain them (same run unless named):
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| gm1 (uS) | 1.36 | 1.80 | 0.91 | extracted core, hd3 bench |
+| gm1 (uS) | 1.36 | 1.79 | 0.91 | extracted core, function bench's block run |
 | g = gm1 0.4 V / Id1 | 0.45 | 0.60 | 0.30 | function bench |
 | Id1 (uA) | 1.20 | 1.20 | 1.20 | function bench |
-| first and second integrator DC gain | 994, 385 | 1186, 378 | 562, 380 | function bench |
-| input offset over 30 samples (mV) | sigma 29.5, worst 53.0 | | | hd3 bench |
-| HD2, worst of 30 samples (dBc) | -64.2 | | | hd3 bench |
+| first and second integrator DC gain | 994, 384 | 1189, 378 | 561, 380 | function bench |
+| input offset over 30 samples (mV) | sigma 37.2, worst 93.0 | | | extracted core, hd3 bench |
+| HD2, worst of 30 samples (dBc) | -64.6 | | | extracted core, hd3 bench |
+| comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
+| power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | supply bench |
+| vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | supply bench |
 | input noise, 10 Hz to 4 kHz (uV rms, estimate) | 196 | 139 | 309 | `make noise`, extracted core |
-| vddl current, active and power-down (uA) | 0.052, 0.012 | 0.050, 0.010 | 0.062, 0.015 | supply bench |
 | LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` |
+
+At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
+run on f1ee91d's netlists, extracted core) every row held: wake-up 2.23 to 3.34 us, power-down
+current at most 0.043 uA, HD3 -74.0 dBc or better, common-mode margins 65.8 degrees or more and
+comparator offset sigma at most 7.6 mV over 10 samples.
+
+In the sign-off run gear integration stopped on a NaN in the supply deck at ss_cold, which then
+ran with the trapezoidal rule (see `doc/design_notes.rst`); every other whole-circuit run of that
+sign-off ran with gear.
 
 ## Sign-off
 
@@ -107,6 +120,12 @@ The models configuration simulates the core from Magic's extraction with its par
 as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left out
 (`scripts/athlix/merge_units.py`, 95% of the capacitance kept); whole-circuit runs then take
 half the time. The core's own configuration simulates Magic's netlist as it is.
+
+The whole-circuit benches (wakeup, supply, function, overrange) drive clk and en through an
+inverter pair of the kit's devices (`bench/drivers.spice`) and integrate with gear. At -40 C
+ngspice now and then stops such a run on a NaN ('timestep too small'), so a stopped run is run
+once more with the trapezoidal rule; the bench's log says so, and the first run's log is kept as
+NAME.gear.log. The wakeup and supply decks run this way through `bench/deck.py`.
 
 ## Use
 
