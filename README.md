@@ -57,6 +57,7 @@ cores), which ended SIGNOFF OPEN for `signoff/athlix.toml` (every failed row is 
 the model or the decimator, not built yet) and SIGNOFF PASS for `signoff/athlix_gm_core.toml`.
 In the models configuration the core is simulated from its extraction and every other block
 from its schematic; signoff's own table calls such a run schematic, after its weakest netlist.
+The clean-clone run of f245e09, which changes no netlist, gave the same figures in 14.7 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
