@@ -36,7 +36,7 @@ powers.
      - 196 uV, -57.2 dBc
      - 139 uV, -60.2 dBc
      - 309 uV, -53.2 dBc
-     - ``make noise``, extracted core, an estimate from .noise
+     - ``make noise`` recorded on 5a0f599, extracted core, an estimate from .noise
    * - Integrator DC gain, first and second
      - 994, 384
      - 1189, 378

@@ -96,8 +96,8 @@ Figures that explain them (same run unless named):
 | comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
 | power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | supply bench |
 | vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | supply bench |
-| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 196 | 139 | 309 | `make noise`, extracted core |
-| LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 196 | 139 | 309 | `make noise` recorded on 5a0f599, extracted core |
+| LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` recorded on 5a0f599, drawn core |
 
 At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
 run on f1ee91d's netlists, extracted core) every row held: wake-up 2.23 to 3.34 us, power-down
