@@ -4,14 +4,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := signoff/athlix.toml signoff/athlix_gm_core.toml
 CONFIG := signoff/athlix.toml
-BENCHES := function supply hd3 cmfb wakeup overrange cmp_offset
+BENCHES := function supply hd3 cmfb wakeup overrange cmp_offset sndr agreement
 BENCH ?= function
 CORNER ?= tt
 GDS := build/gds/athlix_gm_core.gds
 export PYTHONPATH := $(CURDIR)/scripts
 
 .PHONY: setup test layout extract layout-rules layout-plot typical sim signoff pending sweep-hd3 noise \
-	headroom transfer crossings records
+	headroom transfer crossings records flow flow-figures sndr-level sndr-mismatch long-run wakeup-record plots
 
 # Python packages for the measurements, tests and plots
 setup:
@@ -51,8 +51,16 @@ typical: setup extract
 sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The decimator through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
+
+# The flow bench's figures, as signoff runs it
+flow-figures:
+	SIGNOFF_DIR=build/flow/bench $(PYTHON) bench/flow.py
+
 # The whole sign-off run on every configuration, as CI runs it
-signoff: extract
+signoff: extract flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -74,4 +82,25 @@ transfer: setup
 crossings: setup extract
 	$(PYTHON) scripts/record_crossings.py
 
-records: sweep-hd3 noise headroom transfer crossings layout-rules
+# The model at the worst corner against input level, and its output spectrum
+sndr-level: setup extract
+	$(PYTHON) scripts/record_sndr_level.py
+
+# The model with each mismatch sample's block parameters
+sndr-mismatch: setup extract
+	$(PYTHON) scripts/record_sndr_mismatch.py
+
+# The whole modulator on transistors with a tone over 4096 cycles, against the model (hours)
+long-run: setup extract
+	$(PYTHON) scripts/record_long_run.py
+
+# The slowest node's wake-up at the slowest corner
+wakeup-record: setup extract
+	$(PYTHON) scripts/record_wakeup.py
+
+# Datasheet plots from the records
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py
+
+records: sweep-hd3 noise headroom transfer crossings layout-rules sndr-level sndr-mismatch long-run \
+	wakeup-record

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from athlix import MeasureError
-from athlix.spectrum import harmonics
+from athlix.spectrum import harmonics, polynomial
 from athlix.waveform import uniform
 
 F0 = 1e3
@@ -118,3 +118,23 @@ def test_bad_trace_fails():
         harmonics(t, signal, F0, 2)
     with pytest.raises(MeasureError, match="shape"):
         harmonics(t, tone(t)[:-1], F0, 2)
+
+
+@pytest.mark.parametrize("a2, a3", [(0.05, -0.02), (-0.05, 0.02), (0.0, 0.3)])
+def test_signed_polynomial(a2, a3):
+    print(f"polynomial with a2 = {a2}, a3 = {a3}")
+    t = bench_steps(400)
+    x = 0.2 * np.sin(2 * np.pi * F0 * t + 0.3)
+    y = 1e-7 + 1.4e-6 * (x + a2 * x ** 2 + a3 * x ** 3)
+    a1, b2, b3 = polynomial(t, y, F0, 2, 0.2)
+    assert a1 == pytest.approx(1.4e-6, rel=1e-4)
+    assert b2 / a1 == pytest.approx(a2, abs=1e-4)
+    assert b3 / a1 == pytest.approx(a3, abs=1e-3)
+
+
+def test_polynomial_needs_an_amplitude_and_a_tone():
+    t = bench_steps(400)
+    with pytest.raises(MeasureError):
+        polynomial(t, np.sin(2 * np.pi * F0 * t), F0, 2, 0.0)
+    with pytest.raises(MeasureError):
+        polynomial(t, np.full_like(t, 1e-6), F0, 2, 0.2)

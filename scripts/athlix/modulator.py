@@ -246,11 +246,11 @@ wrdata {name}.dat v(dout) v1 v2
 """
 
 
-def whole(folder, name, inputs, stop):
+def whole(folder, name, inputs, stop, minutes=30):
     """Run the whole modulator and return its waveforms: dout, V1 and V2 differential.
 
     A run that stops on 'timestep too small' is run once more with the trapezoidal rule in
     place of gear.
     """
-    spice.run_gear_then_trap(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9))
+    spice.run_gear_then_trap(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9), minutes)
     return read_wrdata(Path(folder) / f"{name}.dat")

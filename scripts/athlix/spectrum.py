@@ -78,6 +78,44 @@ def harmonics(t, y, f0, periods, n_per_period=4096, start=None):
                      hd3_dbc=_dbc(amplitudes[2], fundamental))
 
 
+def polynomial(t, y, f0, periods, amplitude, n_per_period=4096, start=None):
+    """Return the signed coefficients a1, a2, a3 of y = a0 + a1 x + a2 x^2 + a3 x^3 for an input
+    x = amplitude cos(2 pi f0 t + phase), from the phasors of the first three harmonics.
+
+    The fundamental's phase is the reference, so a2 and a3 keep their signs; a1 must be
+    positive.
+    """
+    if not amplitude > 0:
+        raise MeasureError(f"need an input amplitude > 0, got {amplitude:g}")
+    t, y = check_trace(t, y)
+    if not f0 > 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError(f"need f0 > 0 and a whole number of periods, got {f0:g} Hz, {periods}")
+    periods = int(periods)
+    span = periods / f0
+    if start is None:
+        start = t[-1] - span
+    if start < t[0] - 1e-9 * span or start + span > t[-1] + 1e-9 * span:
+        raise MeasureError(f"{periods} periods of {f0:g} Hz from {start:g} s do not fit the record")
+    count = periods * n_per_period
+    samples = uniform(t, y, start, start + span, count, cubic=True)
+    spectrum = 2 * np.fft.rfft(samples) / count
+
+    # Refer each harmonic to the fundamental's phase
+    first = spectrum[periods]
+    if not abs(first) > 1e-9 * np.max(np.abs(samples)):
+        raise MeasureError(f"no fundamental at {f0:g} Hz in the window")
+    unit = first / abs(first)
+    second = float((spectrum[2 * periods] / unit ** 2).real)
+    third = float((spectrum[3 * periods] / unit ** 3).real)
+
+    # cos^2 gives half its square at 2 f0, cos^3 a quarter of its cube at 3 f0 and three
+    # quarters at f0
+    a3 = 4 * third / amplitude ** 3
+    a2 = 2 * second / amplitude ** 2
+    a1 = abs(first) / amplitude - 0.75 * a3 * amplitude ** 2
+    return a1, a2, a3
+
+
 def _measure(argv):
     parser = argparse.ArgumentParser(description="Harmonic distortion of a tone.")
     parser.add_argument("file", help="wrdata file: time, then the signal")

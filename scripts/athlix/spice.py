@@ -107,11 +107,11 @@ def with_trap(body):
     return _GEAR.sub("method=trap", body)
 
 
-def run_gear_then_trap(folder, name, body):
+def run_gear_then_trap(folder, name, body, minutes=30):
     """Run a whole-circuit body with gear, and once more with the trapezoidal rule if ngspice
     stops it on 'timestep too small' (a NaN at -40 C, see the design notes)."""
     try:
-        return run(folder, name, body)
+        return run(folder, name, body, minutes)
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -120,7 +120,7 @@ def run_gear_then_trap(folder, name, body):
     note(f"{name}: gear stopped before the end ({name}.gear.log); "
          "running again with the trapezoidal rule")
     (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
-    return run(folder, name, with_trap(body))
+    return run(folder, name, with_trap(body), minutes)
 
 
 def values(log, names):
