@@ -31,15 +31,17 @@ def transistors(folder, vin, vddl, parameters):
     rising = start + PERIOD * np.arange(CYCLES + 1)
     bits = bits_from_waveform(t, waves["v(dout)"], rising[:-1] + PERIOD / 2, vddl / 2)
     v1_start, v1_end = np.interp([rising[0], rising[-1]], t, waves["v1"])
-    return charge_balanced(bits, v1_start, v1_end, parameters["C1"], parameters["ID1"], PERIOD)
+    return (charge_balanced(bits, v1_start, v1_end, parameters["C1"], parameters["ID1"], PERIOD),
+            float(np.mean(2 * bits - 1)))
 
 
 def modelled(folder, vin, parameters):
     """Charge-balanced density of the model over the same window."""
     window = model.simulate(folder, f"model_{label(vin)}", parameters, window_start(), CYCLES,
                             dc=vin)
-    return charge_balanced(window["bits"], window["v1"][0], window["v1"][-1], parameters["C1"],
-                           parameters["ID1"], PERIOD)
+    return (charge_balanced(window["bits"], window["v1"][0], window["v1"][-1], parameters["C1"],
+                            parameters["ID1"], PERIOD),
+            float(np.mean(2 * window["bits"] - 1)))
 
 
 def measure(argv):
@@ -58,13 +60,18 @@ def measure(argv):
 
     # Errors referred to the input, in % of the 0.8 Vpp full scale
     scale = parameters["ID1"] / parameters["GM1"] / (2 * VFS) * 100
+    # The raw means of the bits are printed beside them; they differ by up to two decisions in
+    # 128 from the charge left on the first integrator at the window's ends
     errors = []
-    for vin, circuit, estimate in zip(INPUTS, measured, predicted):
+    for vin, (circuit, circuit_raw), (estimate, estimate_raw) in zip(INPUTS, measured, predicted):
         name = label(vin)
         error = (estimate - circuit) * scale
         errors.append(error)
         figure(f"density_transistors_{name}", circuit)
         figure(f"density_model_{name}", estimate)
+        figure(f"raw_density_transistors_{name}", circuit_raw)
+        figure(f"raw_density_model_{name}", estimate_raw)
+        figure(f"raw_error_pct_{name}", (estimate_raw - circuit_raw) * scale)
         figure(f"error_pct_{name}", error)
     figure("density_error_pct", max(abs(error) for error in errors))
 

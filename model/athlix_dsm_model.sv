@@ -86,7 +86,11 @@ module athlix_dsm_model #(
     last_time = 0.0;
     release_time = 0.0;
     dout = 1'b0;
-    for (int pole = 0; pole < POLES; pole++) flicker[pole] = 0.0;
+
+    // Start each flicker source from its stationary spread, because the slowest take longer
+    // than a record to reach it from zero
+    for (int pole = 0; pole < POLES; pole++)
+      flicker[pole] = NOISE_DENSITY * $sqrt(FLICKER_CORNER * $ln(POLE_RATIO)) * gaussian();
   end
 
   function automatic real transfer(input real vin);
