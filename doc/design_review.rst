@@ -45,13 +45,16 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
      - serious
      - Output-path devices of 1,000 um2 and more, pairs of 2,120 um2.
      - Row ``hd3_mismatch`` (30 seeds); the hd3 bench prints ``hd2_dbc`` and ``offset_mv`` for
-       each sample. The model's g2 and offset come with the model (pending key ``model``).
+       each sample. The model carries signed K2 and the input offset from the sndr bench's
+       block runs; ``make sndr-mismatch`` runs the model with each sample's parameters (worst
+       55.7 dB, model, 146db51).
    * - DR5
      - The decimator has no usable enable.
      - serious
      - ``athlix_lsdn`` gives ``en_l``; the decimator's enable rule is written in
        ``doc/decimator.rst``.
-     - Not built yet (pending keys ``cell-athlix_sinc3``, ``athlix:spec:decim_*``).
+     - Rows ``decim_bench`` and ``decim_reset`` (RTL and routed netlist); en at random clock
+       phases in ``bench/decim_tb.sv``.
    * - DR6
      - The core's flicker noise breaks the noise line at ordinary device sizes.
      - serious
@@ -95,7 +98,8 @@ it now. A case whose part is not built yet stays on ``signoff/pending``.
      - Rule written for the decimator: en_l low clears the synchroniser, the filter and
        data_ready at once, and they are released synchronously on clk_l; its bench gets
        stopped-clock and short en-low cases.
-     - Not built yet (pending key ``decim-enable-cases``).
+     - Row ``decim_bench``: the clock stopped high and low during a power-down, and en low for
+       less than one period.
    * - C3
      - A short power-down does not re-arm a one-shot pre pulse, so the second wake-up misses
        4 us, and a bench that enables once cannot see it.
@@ -241,7 +245,7 @@ reviewer who had only the specification and the changed plan, by reading and han
      - serious
      - Already the decimator's rule: en_l clears its synchroniser, filter and data_ready
        asynchronously.
-     - Not built yet (pending ``decim-enable-cases``).
+     - Row ``decim_bench`` (en low for less than one period).
    * - P6
      - The DAC runs on raw en while the comparator waits for its synchroniser, so V2 could run
        away before the first decision.
@@ -267,3 +271,74 @@ reviewer who had only the specification and the changed plan, by reading and han
        the return to 64, and the whole-circuit runs use trtol = 20 (same bits as the 5 ns step
        over 30 cycles, V1 within 40 uV), so CI stays near 20 minutes on 8 cores.
      - ``.ci/run`` time: 14.1 minutes on 8 cores for the clean-clone run of f1ee91d.
+
+Review of the model and decimator plan
+--------------------------------------
+
+The plan's changes for the model and the decimator (the new ``data_strobe`` port, the filter's
+word span and data format, the model's ports, equations, noise and parameter runs, and the
+sndr and agreement benches) were reviewed by a reviewer who had only the specification and
+those changes, with scratch calculations and simulations of its own. Findings M2 and M5 rest
+on wording of the plan that the benches do not share; the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken, or the reason for none
+     - Covered by
+   * - M1
+     - The model's integrators have no limits. If en rises while the clock is stopped and the
+       clock starts 20 periods after the wake-up, an unbounded loop takes 883 cycles to recover
+       (normalised loop), so words 4 to 7 would be wrong with data_ready high.
+     - moderate
+     - No clamp was added, because the transistors' behaviour in that order was not simulated
+       either. The datasheet asks for the clock to run when en rises. At the specification's
+       inputs the swings stay small, because the gain is 0.30 to 0.60 (V2 within 0.26 V at
+       -6 dBFS, model, tt).
+     - Datasheet, integration notes; row ``function_swing`` on the transistors.
+   * - M2
+     - Input noise not taken per corner; a current-sensed .noise used as a voltage; the flicker
+       sources start at zero and reach only 55% of their variance (1 Hz pole) in a record.
+     - moderate
+     - The first two do not hold: the sndr bench runs .noise at each corner, and ngspice's
+       ``inoise_spectrum`` is already referred to the input in volts. The third held: each
+       flicker source now starts from its stationary spread (commit 146db51).
+     - ``tests/test_model.py`` (the model's noise against its density, white and with flicker).
+   * - M3
+     - A cubic fitted at 0.2 V peak is carried to the DC agreement inputs; a fifth-order
+       residue of a -50 dBc transconductor would give 2.5% of full scale at +0.35 V.
+     - moderate
+     - None. The core's HD3 is -77 to -83 dBc, and the agreement row reads 0.03 %FS at -0.3,
+       +0.1 and +0.35 V on the transistors.
+     - Row ``agreement``.
+   * - M4
+     - Zero-delay simulation of the routed netlist can race where a flop sits deeper in the
+       clock tree than the one feeding it.
+     - moderate
+     - None in the bench: the routed netlist ran every case with no mismatch. The netlist is
+       not simulated with its delays (no SDF), so timing is left to the flow bench's OpenSTA
+       runs.
+     - Rows ``decim_bench`` (routed netlist) and ``flow_*``.
+   * - M5
+     - The plan's "every other bin" reads as alternate bins and would halve the noise.
+     - minor
+     - Wording only: the measurement counts every bin from 5 to 256 but the tone's nine.
+     - ``tests/test_sndr.py`` (a known sine and noise, and a doubled noise reading 6 dB less).
+   * - M6
+     - The agreement row compares charge-balanced densities, corrected with the model's own
+       C1 and Id1, not the raw means.
+     - minor
+     - Kept, as the plan's DR8 requires, and the raw means and their difference are printed
+       beside them.
+     - Row ``agreement``; figures ``raw_error_pct_*``.
+   * - M7
+     - en_l clears ``data`` asynchronously, so a read a few ns after en falls can catch a mix of
+       old bits and zeros.
+     - minor
+     - Kept: ``data`` falls with ``data_ready``. The datasheet tells the chip to finish its
+       read before it drops en.
+     - Datasheet, integration notes.

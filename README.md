@@ -9,10 +9,11 @@ first transconductor is a square-root linearised core after Popa (CMOS transcond
 extended linearity range, sections 2 and 3).
 
 This tree holds the transistor netlists, the drawn transconductor core (a klayout.db script),
-their benches and two sign-off configurations: `signoff/athlix.toml` (kind models, every row of
-the modulator, with the core simulated from its extraction) and `signoff/athlix_gm_core.toml`
-(kind analog, the drawn core alone: DRC, LVS, extraction and its HD3 row). The sinc3 decimator,
-the real-number model and the datasheet are not built yet; they are listed in `signoff/pending`.
+the real-number model of the modulator (`model/athlix_dsm_model.sv`), the sinc3 decimator
+(`rtl/athlix_sinc3.sv`) with its OpenROAD flow (`flow/`), their benches and two sign-off
+configurations: `signoff/athlix.toml` (kind models, every row of the specification, with the
+core simulated from its extraction) and `signoff/athlix_gm_core.toml` (kind analog, the drawn
+core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -38,6 +39,8 @@ the real-number model and the datasheet are not built yet; they are listed in `s
 | athlix_lsdn | netlist/athlix_lsdn.spice | thick-oxide inverter pair on vddl |
 | athlix_bias | netlist/athlix_bias.spice | bias lines from iref, vcm, pre pulse, replica levels |
 | athlix_dsm | netlist/athlix_dsm.spice | the whole modulator |
+| athlix_dsm_model | model/athlix_dsm_model.sv | real-number model of athlix_dsm, parameters from block runs |
+| athlix_sinc3 | rtl/athlix_sinc3.sv, flow/ | sinc3 decimate-by-128 filter on sg13g2_stdcell, 22-bit words (`doc/decimator.rst`) |
 
 ## Interface
 
@@ -49,15 +52,18 @@ the real-number model and the datasheet are not built yet; they are listed in `s
 | iref | 5 uA into the pin | from a source fed from vdd and switched with en |
 | dout, clk_l, en_l | 1.2 V | dout settles within 3 ns of the rising clock edge |
 | vdd, vddl, vss | 3.3 V, 1.2 V, ground | |
+| rst_n (athlix_sinc3) | 1.2 V | asynchronous chip reset |
+| data[21:0], data_strobe, data_ready (athlix_sinc3) | 1.2 V | word every 128 periods; ready from the fourth word after enable |
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit f1ee91d (14.1 minutes on 8
-cores), which ended SIGNOFF OPEN for `signoff/athlix.toml` (every failed row is a pending row of
-the model or the decimator, not built yet) and SIGNOFF PASS for `signoff/athlix_gm_core.toml`.
-In the models configuration the core is simulated from its extraction and every other block
-from its schematic; signoff's own table calls such a run schematic, after its weakest netlist.
-The clean-clone run of f245e09, which changes no netlist, gave the same figures in 14.7 minutes.
+The analog figures below come from the clean-clone `.ci/run` of commit f1ee91d (14.1 minutes on
+8 cores), whose netlists are the ones delivered here. The model's figures come from
+`signoff sim` of every corner on commit 146db51, and the decimator's and the flow's from
+`signoff sim` and `make flow` on commit f6fc549, whose RTL is the one delivered. In the models
+configuration the core is simulated from its extraction and every other block from its
+schematic; signoff's own table calls such a run schematic, after its weakest netlist. The
+datasheet, `doc/datasheet.rst`, gives the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -75,13 +81,28 @@ The clean-clone run of f245e09, which changes no netlist, gave the same figures 
 | cmp_offset (mV), sigma of 30 | at most 10, tt | 7.23 | | | schematic | met |
 | overrange_foldback (%FS, own row) | at most 1 | 0 | 0 | 0 | extracted core | met |
 | overrange_recovery (%FS, own row) | at most 3 | 0.016 | 0.226 | 0.062 | extracted core | met |
-| agreement, sndr, decim_*, flow_* | | | | | | not built yet |
+| sndr (dB), -6 dBFS, 4 kHz | at least 48 at the worst corner | 60.0 | 63.0 | 55.6 | model | met |
+| sndr_stretch (dB) | at least 58, gates nothing | 60.0 | 63.0 | 55.6 | model | missed at ff_hot |
+| agreement (%FS), model against transistors | at most 3, tt | 0.027 | | | extracted core and model | met |
+| decim_bench, mismatches on RTL and routed netlist | 0, tt | 0 | | | Icarus | met |
+| decim_reset, unknown output bits | 0, tt | 0 | | | Icarus | met |
+| flow_route, routing violations | 0, tt | 0 | | | stock OpenROAD flow | met |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 97.6, 0.358 | | | routed netlist, OpenSTA | met |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 99.0, 0.123 | | | routed netlist, OpenSTA | met |
+| flow_derate (%) | at least 5 | 5 | | | routed netlist, OpenSTA | met |
 
-The drawn core (`signoff run signoff/athlix_gm_core.toml`, same run): DRC clean, LVS match,
-86,622 um2 as signoff measures it (357.9 by 241.7 um with its guard ring), HD3 after extraction
--81.5, -83.3 and -76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS. The
-planted inner-feedback fault is caught by the wakeup row (20.1 us, never settled, at all three
-corners).
+The drawn core (`signoff run signoff/athlix_gm_core.toml`, run of f1ee91d): DRC clean, LVS
+match, 86,622 um2 as signoff measures it (357.9 by 241.7 um with its guard ring), HD3 after
+extraction -81.5, -83.3 and -76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS.
+
+Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| swapped_inner_feedback | the second DAC's outputs swapped in athlix_dsm | wakeup row, 20.1 us, never settled (run of f1ee91d) |
+| dac_inner_tail_long | the second DAC tail drawn 50 um long for 5 um, so the model's Id2 falls to 0.15 uA | sndr row, 43.1 dB at tt (signoff sim on a patched copy of f6fc549) |
+| gm_core_pair_b_unswapped | pair B's inputs not swapped in the drawn core | LVS of `signoff/athlix_gm_core.toml` |
+| data_ready_one_word_early | data_ready rises with the third word | decim_bench row, 5,530 mismatches on the RTL |
 
 Figures that explain them (same run unless named):
 
@@ -96,7 +117,9 @@ Figures that explain them (same run unless named):
 | comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
 | power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | supply bench |
 | vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | supply bench |
-| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 196 | 139 | 309 | `make noise` recorded on 5a0f599, extracted core |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | sndr bench's .noise run, outputs held at vcm, 146db51 |
+| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model, sndr bench, 146db51 |
+| SNDR, worst of 30 mismatch samples (dB) | 55.7 | | | model, `make sndr-mismatch`, 146db51 |
 | LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` recorded on 5a0f599, drawn core |
 
 At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
@@ -104,7 +127,12 @@ run on f1ee91d's netlists, extracted core) every row held: wake-up 2.23 to 3.34 
 current at most 0.043 uA, HD3 -74.0 dBc or better, common-mode margins 65.8 degrees or more and
 comparator offset sigma at most 7.6 mV over 10 samples.
 
-In the sign-off run gear integration stopped on a NaN in the supply deck at ss_cold, which then
+A long transistor run of the whole modulator (`make long-run`, tt, a -6 dBFS tone at 1250 Hz
+over 4096 cycles, `doc/records/long_run.csv`) gives sinc3 words within 0.087 %FS of the model's
+on the same record, and a sine-fit SNDR of 84.2 dB against the model's 83.1 dB, both without
+input noise. SNDR against input level at ff_hot is in `doc/records/sndr_level.csv`.
+
+In the sign-off run of f1ee91d gear integration stopped on a NaN in the supply deck at ss_cold, which then
 ran with the trapezoidal rule (see `doc/design_notes.rst`); every other whole-circuit run of that
 sign-off ran with gear.
 
@@ -114,8 +142,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`. The locked rows are in
 `signoff/athlix.limits.toml` and `signoff/athlix_gm_core.limits.toml`, which the two
-configurations include. `.ci/run` builds the core's GDS and extraction, runs the tests and then
-both configurations.
+configurations include. `.ci/run` runs the tests, builds the core's GDS and extraction and the
+decimator's routed netlist (`make flow`), and then runs both configurations. The pending list
+holds one row: the kit's wide-line space rules, which the project's own measurement stands
+beside (a 'tool:' row).
 
 The models configuration simulates the core from Magic's extraction with its parallel units merged
 as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left out
@@ -152,6 +182,13 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make layout-rules` | LU.b and the wide-line spaces measured on the core's GDS |
 | `make layout-plot` | `doc/athlix_gm_core_layout.png` |
+| `make flow` | the decimator through the kit's stock OpenROAD flow, into `build/flow` |
+| `make flow-figures` | the flow bench's figures from that build |
+| `make sndr-level` | the model's SNDR against input level and its spectrum at ff_hot |
+| `make sndr-mismatch` | the model with each of 30 mismatch samples' block parameters |
+| `make long-run` | the whole modulator on transistors over 4096 cycles against the model (about 90 minutes) |
+| `make wakeup-record` | the slowest node's wake-up at ff_hot |
+| `make plots` | the datasheet's plots in `doc/plots/` from the records |
 
 Recorded runs are written to `doc/records/`. The error budget is in `doc/error_budget.rst`, the
 design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
