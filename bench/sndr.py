@@ -9,14 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from athlix import model
 from athlix.cli import figure, note, run, signoff_dir
-from athlix.modulator import PERIOD, window_start
-from athlix.sndr import sndr
+from athlix.modulator import PERIOD
 
-CYCLES = 65536
-SETTLE_CYCLES = 1024
-TONE_BIN = 67
 AMPLITUDE = 0.2
-BAND = 4e3
 
 
 def measure(argv):
@@ -33,17 +28,11 @@ def measure(argv):
     figure("gain2", figures["gain2"])
 
     # The tone, with the input noise and without it
-    frequency = TONE_BIN / (CYCLES * PERIOD)
-    start = window_start() + SETTLE_CYCLES * PERIOD
-    quiet = dict(parameters, NOISE_DENSITY=0.0)
-    runs = {"noisy": parameters, "quiet": quiet}
+    runs = {"noisy": parameters, "quiet": dict(parameters, NOISE_DENSITY=0.0)}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        windows = dict(zip(runs, pool.map(
-            lambda name: model.simulate(folder, f"tone_{name}", runs[name], start, CYCLES,
-                                        amplitude=AMPLITUDE, frequency=frequency), runs)))
-    results = {name: sndr(2 * windows[name]["bits"] - 1, 1 / PERIOD, BAND, TONE_BIN)
-               for name in runs}
-    figure("tone_hz", frequency)
+        results = dict(zip(runs, pool.map(
+            lambda name: model.tone_sndr(folder, f"tone_{name}", runs[name], AMPLITUDE), runs)))
+    figure("tone_hz", model.TONE_BIN / (model.RECORD_CYCLES * PERIOD))
     figure("signal_dbfs", results["noisy"].signal_db)
     figure("sndr_without_noise_db", results["quiet"].sndr_db)
     figure("sndr_db", results["noisy"].sndr_db)

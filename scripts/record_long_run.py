@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Long transistor run of the whole modulator against the model on the same record
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,19 +19,11 @@ CYCLES = 4096
 AMPLITUDE = 0.2
 
 
-def signoff_sim(bench, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out",
-               str(out.relative_to(record.ROOT))]
-    note(" ".join(command))
-    if subprocess.run(command, cwd=record.ROOT).returncode != 0:
-        raise MeasureError(f"signoff sim {bench} failed")
-
-
 def main(argv):
     # Transistors (hours on one core; --reuse takes the last run's record) and block parameters
     if "--reuse" not in argv:
-        signoff_sim("long_run", TRANSISTORS)
-    signoff_sim("sndr", PARAMETERS)
+        record.signoff_sim(CONFIG, "long_run", CORNER, TRANSISTORS)
+    record.signoff_sim(CONFIG, "sndr", CORNER, PARAMETERS)
     circuit_log = (TRANSISTORS / "spec" / "long_run" / CORNER / "command.log").read_text()
     figures = spice.values(circuit_log, ["tone_hz", "window_start_us"])
     block_log = (PARAMETERS / "spec" / "sndr" / CORNER / "command.log").read_text()

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # SNDR against input level at the worst corner, and the output spectrum at -6 dBFS
 
-import subprocess
 import sys
 
 import numpy as np
 
-from athlix import MeasureError, record, spice
-from athlix.cli import note, run
+from athlix import record, spice
+from athlix.cli import run
 from athlix.sndr import power_spectrum, read_bits
 
 CONFIG = "bench/records/records.toml"
@@ -31,11 +30,7 @@ def spectrum_rows(bits):
 
 def main(argv):
     if "--reuse" not in argv:
-        command = ["signoff", "sim", CONFIG, "sndr_level", "--corner", CORNER, "--out",
-                   str(OUT.relative_to(record.ROOT))]
-        note(" ".join(command))
-        if subprocess.run(command, cwd=record.ROOT).returncode != 0:
-            raise MeasureError("signoff sim failed")
+        record.signoff_sim(CONFIG, "sndr_level", CORNER, OUT)
     log = (RUN / "command.log").read_text()
     levels = [-60, -50, -40, -30, -20, -12, -6, -3, -2, -1, 0]
     names = [f"sndr_db_m{-level}" if level < 0 else "sndr_db_0" for level in levels]

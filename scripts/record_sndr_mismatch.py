@@ -2,11 +2,10 @@
 # SNDR of the model with each mismatch sample's block parameters at tt
 
 import re
-import subprocess
 import sys
 
 from athlix import MeasureError, record, spice
-from athlix.cli import note, run
+from athlix.cli import run
 
 CONFIG = "bench/records/records.toml"
 OUT = record.ROOT / "build" / "records" / "sndr_mismatch"
@@ -18,11 +17,7 @@ COLUMNS = ["sndr_db", "sndr_without_noise_db", "offset", "k2", "k3", "gm1", "gou
 
 def main(argv):
     if "--reuse" not in argv:
-        command = ["signoff", "sim", CONFIG, "sndr", "--corner", "tt", "--samples", str(SAMPLES),
-                   "-j", "3", "--out", str(OUT.relative_to(record.ROOT))]
-        note(" ".join(command))
-        if subprocess.run(command, cwd=record.ROOT).returncode != 0:
-            raise MeasureError("signoff sim failed")
+        record.signoff_sim(CONFIG, "sndr", "tt", OUT, "--samples", str(SAMPLES), "-j", "3")
     rows = []
     for folder in sorted((OUT / "spec" / "sndr").iterdir()):
         match = SAMPLE.match(folder.name)

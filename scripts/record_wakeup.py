@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Wake-up of the slowest node at the slowest corner
 
-import subprocess
 import sys
 
 import numpy as np
@@ -21,11 +20,7 @@ POINTS = 400
 
 def main(argv):
     if "--reuse" not in argv:
-        command = ["signoff", "sim", CONFIG, "wakeup", "--corner", CORNER, "--out",
-                   str(OUT.relative_to(record.ROOT))]
-        note(" ".join(command))
-        if subprocess.run(command, cwd=record.ROOT).returncode != 0:
-            raise MeasureError("signoff sim wakeup failed")
+        record.signoff_sim(CONFIG, "wakeup", CORNER, OUT)
     found = sorted(OUT.glob(f"spec/wakeup/{CORNER}/**/wakeup.dat"))
     if len(found) != 1:
         raise MeasureError(f"{len(found)} wakeup.dat files under {OUT}, one expected")

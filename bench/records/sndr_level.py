@@ -9,13 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 
 from athlix import model
 from athlix.cli import figure, note, run, signoff_dir
-from athlix.modulator import PERIOD, window_start
-from athlix.sndr import sndr
 
-CYCLES = 65536
-SETTLE_CYCLES = 1024
-TONE_BIN = 67
-BAND = 4e3
 FULL_SCALE = 0.4
 LEVELS_DBFS = [-60, -50, -40, -30, -20, -12, -6, -3, -2, -1, 0]
 
@@ -32,14 +26,9 @@ def measure(argv):
         figure(name.lower(), parameters[name])
 
     # One model run a level, with the input noise
-    frequency = TONE_BIN / (CYCLES * PERIOD)
-    start = window_start() + SETTLE_CYCLES * PERIOD
-
     def one(level):
         amplitude = FULL_SCALE * 10 ** (level / 20)
-        window = model.simulate(folder, f"level_{label(level)}", parameters, start, CYCLES,
-                                amplitude=amplitude, frequency=frequency)
-        return sndr(2 * window["bits"] - 1, 1 / PERIOD, BAND, TONE_BIN).sndr_db
+        return model.tone_sndr(folder, f"level_{label(level)}", parameters, amplitude).sndr_db
 
     with concurrent.futures.ThreadPoolExecutor(model.JOBS) as pool:
         results = list(pool.map(one, LEVELS_DBFS))

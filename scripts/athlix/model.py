@@ -11,7 +11,8 @@ import numpy as np
 from athlix import MeasureError, spice
 from athlix.cli import note
 from athlix.decks import INT1_WITH_INPUT
-from athlix.modulator import REFERENCE, dac_block, int1_block, int2_block
+from athlix.modulator import PERIOD, dac_block, int1_block, int2_block, window_start
+from athlix.sndr import sndr
 from athlix.spectrum import polynomial
 from athlix.waveform import read_wrdata
 
@@ -24,6 +25,12 @@ JOBS = int(os.environ.get("ATHLIX_JOBS", "3"))
 TONE_HZ = 1e3
 TONE_AMPLITUDE = 0.2
 NOISE_BAND = (10.0, 4e3)
+
+# SNDR record: a coherent tone at bin 67 of 2^16 cycles (1046.9 Hz), after 1024 cycles of settling
+RECORD_CYCLES = 65536
+SETTLE_CYCLES = 1024
+TONE_BIN = 67
+BAND = 4e3
 
 # Parameters of the model, in the order printed
 PARAMETERS = ["GM1", "K2", "K3", "OFFSET", "C1", "GOUT1", "ID1", "GM2", "C2", "GOUT2", "ID2",
@@ -217,3 +224,12 @@ def read_window(path, cycles):
         raise MeasureError(f"{path}: a bit is neither 0 nor 1")
     return {"edge": np.append(table[:, 0], end[0]) * 1e-9, "bits": table[:, 1].astype(int),
             "v1": np.append(table[:, 2], end[1]), "v2": np.append(table[:, 3], end[2])}
+
+
+def tone_sndr(folder, name, parameters, amplitude):
+    """Run the model with the SNDR record's tone at a peak differential amplitude and return
+    its spectrum."""
+    frequency = TONE_BIN / (RECORD_CYCLES * PERIOD)
+    window = simulate(folder, name, parameters, window_start() + SETTLE_CYCLES * PERIOD,
+                      RECORD_CYCLES, amplitude=amplitude, frequency=frequency)
+    return sndr(2 * window["bits"] - 1, 1 / PERIOD, BAND, TONE_BIN)

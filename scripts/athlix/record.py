@@ -4,9 +4,10 @@ import concurrent.futures
 import csv
 import os
 import re
+import subprocess
 from pathlib import Path
 
-from athlix import corners, spice
+from athlix import MeasureError, corners, spice
 from athlix.cli import note
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -46,3 +47,12 @@ def write_csv(name, rows, header_lines):
         writer.writerows(rows)
     note(f"wrote {path}")
     return path
+
+
+def signoff_sim(config, bench, corner, out, *options):
+    """Run one bench at one corner through signoff sim into out, a folder under the project."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options, "--out",
+               str(Path(out).relative_to(ROOT))]
+    note(" ".join(command))
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise MeasureError(f"signoff sim {bench} at {corner} failed")

@@ -35,17 +35,12 @@ def _dbc(amplitude, fundamental):
     return max(20 * np.log10(max(amplitude / fundamental, 1e-300)), FLOOR_DBC)
 
 
-def harmonics(t, y, f0, periods, n_per_period=4096, start=None):
-    """Return the DC value and the amplitudes of f0 and its harmonics.
-
-    The window is `periods` whole periods of f0, the last ones of the record
-    or those from `start`, and the FFT takes it without a window function.
-    """
+def _resampled(t, y, f0, periods, n_per_period, start):
+    """Return `periods` whole periods of f0 resampled evenly, the last ones of the record or
+    those from `start`."""
     t, y = check_trace(t, y)
     if not f0 > 0 or periods < 1 or int(periods) != periods:
         raise MeasureError(f"need f0 > 0 and a whole number of periods, got {f0:g} Hz, {periods}")
-    if n_per_period < 4 * HARMONICS:
-        raise MeasureError(f"{n_per_period} points a period cannot hold {HARMONICS} harmonics")
     periods = int(periods)
     span = periods / f0
 
@@ -61,8 +56,20 @@ def harmonics(t, y, f0, periods, n_per_period=4096, start=None):
     # an error of order (w*h)^2/8, and an uneven time step turns part of it into
     # harmonics (about -100 dBc at a step of 1/200 of the period). The cubic
     # error is of order (w*h)^4.
-    count = periods * n_per_period
-    samples = uniform(t, y, start, start + span, count, cubic=True)
+    return uniform(t, y, start, start + span, periods * n_per_period, cubic=True)
+
+
+def harmonics(t, y, f0, periods, n_per_period=4096, start=None):
+    """Return the DC value and the amplitudes of f0 and its harmonics.
+
+    The window is `periods` whole periods of f0, the last ones of the record
+    or those from `start`, and the FFT takes it without a window function.
+    """
+    if n_per_period < 4 * HARMONICS:
+        raise MeasureError(f"{n_per_period} points a period cannot hold {HARMONICS} harmonics")
+    samples = _resampled(t, y, f0, periods, n_per_period, start)
+    periods = int(periods)
+    count = len(samples)
 
     # Take the harmonic bins
     spectrum = np.fft.rfft(samples) / count
@@ -87,17 +94,9 @@ def polynomial(t, y, f0, periods, amplitude, n_per_period=4096, start=None):
     """
     if not amplitude > 0:
         raise MeasureError(f"need an input amplitude > 0, got {amplitude:g}")
-    t, y = check_trace(t, y)
-    if not f0 > 0 or periods < 1 or int(periods) != periods:
-        raise MeasureError(f"need f0 > 0 and a whole number of periods, got {f0:g} Hz, {periods}")
+    samples = _resampled(t, y, f0, periods, n_per_period, start)
     periods = int(periods)
-    span = periods / f0
-    if start is None:
-        start = t[-1] - span
-    if start < t[0] - 1e-9 * span or start + span > t[-1] + 1e-9 * span:
-        raise MeasureError(f"{periods} periods of {f0:g} Hz from {start:g} s do not fit the record")
-    count = periods * n_per_period
-    samples = uniform(t, y, start, start + span, count, cubic=True)
+    count = len(samples)
     spectrum = 2 * np.fft.rfft(samples) / count
 
     # Refer each harmonic to the fundamental's phase
