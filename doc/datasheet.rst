@@ -31,10 +31,8 @@ Every figure below names its source. *Extracted* means that the transconductor c
 simulated from its extracted layout and the other blocks from their schematics, with estimated
 wire loads. *Schematic* means no extracted block took part. *Model* means the real-number model
 (``model/athlix_dsm_model.sv``) with the block parameters simulated at that corner. Unless a
-line says otherwise, the analog figures come from the clean-clone ``.ci/run`` of commit f1ee91d,
-whose netlists are the ones delivered, the model figures from ``signoff sim`` of every corner on
-commit 146db51, and the decimator and flow figures from ``signoff sim`` and ``make flow`` on
-commit f6fc549, whose RTL is the one delivered. The corners are tt (3.3 V, 27 C), ss_cold
+line says otherwise, the figures come from the clean-clone ``.ci/run`` of commit fcbd207, which
+signed off both configurations (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, slow passives) and ff_hot (3.6 V, 125 C, fast passives), with vddl at 1.2, 1.08
 and 1.32 V.
 
@@ -282,7 +280,8 @@ limit. A row at one corner gives that corner only.
 
 The drawn transconductor core (``signoff/athlix_gm_core.toml``) is clean in DRC and LVS and
 measures 86,622 um2 (357.9 by 241.7 um with its guard ring). The routed decimator has 1,519
-cells and 168 flip-flops in a 23,538 um2 block at 44% utilisation (``make flow``, f6fc549).
+cells and 168 flip-flops in a 23,538 um2 block at 44% utilisation (``make flow``, same RTL as
+fcbd207).
 
 Figures that a user needs beside the rows:
 
@@ -327,7 +326,8 @@ Figures that a user needs beside the rows:
 
 Over the 30 mismatch samples at tt the model's SNDR runs from 55.7 to 60.4 dB
 (``make sndr-mismatch``, 146db51). A long transistor run of the whole modulator with a -6 dBFS
-tone at 1250 Hz over 4096 cycles (``make long-run``, tt, extracted core) gives sinc3 words within
+tone at 1250 Hz over 4096 cycles (``make long-run``, tt, extracted core, on the delivered
+netlists, with the model of 146db51) gives sinc3 words within
 0.087 %FS of the model's on the same record, and a sine-fit SNDR of 84.2 dB against the model's
 83.1 dB, both without input noise, because ngspice's devices are silent in a transient run.
 

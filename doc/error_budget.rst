@@ -4,9 +4,8 @@ Error budget
 The budget splits SNDR at -6 dBFS (a 1 kHz tone of 0.4 Vpp differential, 141 mV rms) among the
 transconductor's HD3, the input noise, the integrators' leakage and the comparator's offset. The
 transconductor core's figures are from its extracted layout, the rest of the circuit from the
-schematic. The sign-off figures are from the clean-clone ``.ci/run`` of commit f1ee91d, the
-model's from ``signoff sim signoff/athlix.toml sndr`` at every corner on commit 146db51, and the
-recorded runs are in ``doc/records``. The SNDR row itself is judged on the real-number model,
+schematic. The sign-off figures are from the clean-clone ``.ci/run`` of commit fcbd207 (the
+analog rows equal those of f1ee91d), and the recorded runs are in ``doc/records``. The SNDR row itself is judged on the real-number model,
 which carries every line below as a parameter from block runs at the same corner.
 
 .. list-table::
@@ -51,7 +50,7 @@ which carries every line below as a parameter from block runs at the same corner
      - 76.4 dB
      - 79.2 dB
      - 73.8 dB
-     - model, sndr bench
+     - model, sndr bench, sign-off run
    * - SNDR (sndr row)
      - 60.0 dB
      - 63.0 dB

@@ -57,13 +57,13 @@ core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datashe
 
 ## Results
 
-The analog figures below come from the clean-clone `.ci/run` of commit f1ee91d (14.1 minutes on
-8 cores), whose netlists are the ones delivered here. The model's figures come from
-`signoff sim` of every corner on commit 146db51, and the decimator's and the flow's from
-`signoff sim` and `make flow` on commit f6fc549, whose RTL is the one delivered. In the models
-configuration the core is simulated from its extraction and every other block from its
-schematic; signoff's own table calls such a run schematic, after its weakest netlist. The
-datasheet, `doc/datasheet.rst`, gives the same figures.
+The figures below come from the clean-clone `.ci/run` of commit fcbd207 (21.2 minutes on 8
+cores, 219 tests passed), which ended SIGNOFF PASS for both `signoff/athlix.toml` and
+`signoff/athlix_gm_core.toml`, with every fault caught. Its analog figures equal those of the
+earlier run of f1ee91d, whose netlists are the ones delivered. In the models configuration the
+core is simulated from its extraction and every other block from its schematic; signoff's own
+table calls such a run schematic, after its weakest netlist. The datasheet,
+`doc/datasheet.rst`, gives the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ datasheet, `doc/datasheet.rst`, gives the same figures.
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 99.0, 0.123 | | | routed netlist, OpenSTA | met |
 | flow_derate (%) | at least 5 | 5 | | | routed netlist, OpenSTA | met |
 
-The drawn core (`signoff run signoff/athlix_gm_core.toml`, run of f1ee91d): DRC clean, LVS
+The drawn core (`signoff run signoff/athlix_gm_core.toml`, same run): DRC clean, LVS
 match, 86,622 um2 as signoff measures it (357.9 by 241.7 um with its guard ring), HD3 after
 extraction -81.5, -83.3 and -76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS.
 
@@ -99,8 +99,8 @@ Four planted faults, each a patch in `tests/cases/faults/` that signoff applies 
 
 | fault | slip | caught by |
 |---|---|---|
-| swapped_inner_feedback | the second DAC's outputs swapped in athlix_dsm | wakeup row, 20.1 us, never settled (run of f1ee91d) |
-| dac_inner_tail_long | the second DAC tail drawn 50 um long for 5 um, so the model's Id2 falls to 0.15 uA | sndr row, 43.1 dB at tt (signoff sim on a patched copy of f6fc549) |
+| swapped_inner_feedback | the second DAC's outputs swapped in athlix_dsm | wakeup row, 20.1 us, never settled, at every corner |
+| dac_inner_tail_long | the second DAC tail drawn 50 um long for 5 um, so the model's Id2 falls to 0.15 uA | sndr row, 40.0 to 43.8 dB at every corner |
 | gm_core_pair_b_unswapped | pair B's inputs not swapped in the drawn core | LVS of `signoff/athlix_gm_core.toml` |
 | data_ready_one_word_early | data_ready rises with the third word | decim_bench row, 5,530 mismatches on the RTL |
 
@@ -117,8 +117,8 @@ Figures that explain them (same run unless named):
 | comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
 | power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | supply bench |
 | vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | supply bench |
-| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | sndr bench's .noise run, outputs held at vcm, 146db51 |
-| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model, sndr bench, 146db51 |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | sndr bench's .noise run, outputs held at vcm |
+| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model, sndr bench |
 | SNDR, worst of 30 mismatch samples (dB) | 55.7 | | | model, `make sndr-mismatch`, 146db51 |
 | LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` recorded on 5a0f599, drawn core |
 
@@ -132,9 +132,9 @@ over 4096 cycles, `doc/records/long_run.csv`) gives sinc3 words within 0.087 %FS
 on the same record, and a sine-fit SNDR of 84.2 dB against the model's 83.1 dB, both without
 input noise. SNDR against input level at ff_hot is in `doc/records/sndr_level.csv`.
 
-In the sign-off run of f1ee91d gear integration stopped on a NaN in the supply deck at ss_cold, which then
-ran with the trapezoidal rule (see `doc/design_notes.rst`); every other whole-circuit run of that
-sign-off ran with gear.
+In the sign-off run of fcbd207, as in that of f1ee91d, gear integration stopped on a NaN in the
+supply deck at ss_cold, which then ran with the trapezoidal rule (see `doc/design_notes.rst`);
+every other whole-circuit run of that sign-off ran with gear.
 
 ## Sign-off
 
