@@ -63,7 +63,10 @@ cores, 219 tests passed), which ended SIGNOFF PASS for both `signoff/athlix.toml
 earlier run of f1ee91d, whose netlists are the ones delivered. In the models configuration the
 core is simulated from its extraction and every other block from its schematic; signoff's own
 table calls such a run schematic, after its weakest netlist. The datasheet,
-`doc/datasheet.rst`, gives the same figures.
+`doc/datasheet.rst`, gives the same figures. The clean-clone run of 1f61f16, which adds
+ec96099 (the model's tone run, the harmonic measurements' window and the recorded runs' calls of
+signoff sim, each moved into one shared function) and these docs, gave the same figures and
+verdicts in 23.6 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
