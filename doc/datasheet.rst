@@ -317,7 +317,7 @@ Figures that a user needs beside the rows:
      - 994, 384
      - 1189, 378
      - 561, 380
-     - sndr bench's block runs
+     - sndr bench's block runs, extracted
    * - Current from vddl, active and power-down
      - 0.050 uA, 0.012 uA
      - 0.044 uA, 0.010 uA
@@ -408,7 +408,7 @@ Pending
 -------
 
 The stretch SNDR of 58 dB is missed at ff_hot (55.6 dB, model), because of the input flicker
-noise. The stretch row gates nothing. The kit's wide-line space rules stand beside the
+noise. The stretch row gates nothing, and the miss is listed in ``signoff/pending``. The kit's wide-line space rules stand beside the
 project's own measurement of them (``signoff/pending``, a 'tool:' row).
 
 .. image:: athlix_gm_core_layout.png

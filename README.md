@@ -112,17 +112,17 @@ Figures that explain them (same run unless named):
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | gm1 (uS) | 1.36 | 1.79 | 0.91 | extracted core, function bench's block run |
-| g = gm1 0.4 V / Id1 | 0.45 | 0.60 | 0.30 | function bench |
-| Id1 (uA) | 1.20 | 1.20 | 1.20 | function bench |
-| first and second integrator DC gain | 994, 384 | 1189, 378 | 561, 380 | function bench |
+| g = gm1 0.4 V / Id1 | 0.45 | 0.60 | 0.30 | extracted core, function bench |
+| Id1 (uA) | 1.20 | 1.20 | 1.20 | schematic DAC and bias, function bench |
+| first and second integrator DC gain | 994, 384 | 1189, 378 | 561, 380 | extracted core, function bench |
 | input offset over 30 samples (mV) | sigma 37.2, worst 93.0 | | | extracted core, hd3 bench |
 | HD2, worst of 30 samples (dBc) | -64.6 | | | extracted core, hd3 bench |
 | comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
-| power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | supply bench |
-| vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | supply bench |
-| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | sndr bench's .noise run, outputs held at vcm |
-| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model, sndr bench |
-| SNDR, worst of 30 mismatch samples (dB) | 55.7 | | | model, `make sndr-mismatch`, 146db51 |
+| power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | extracted core, supply bench |
+| vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | extracted core, supply bench |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | extracted core, sndr bench's .noise run, outputs held at vcm |
+| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model with parameters from the extracted core, sndr bench |
+| SNDR, worst of 30 mismatch samples (dB) | 55.7 | | | model with parameters from the extracted core, `make sndr-mismatch` recorded on 146db51 |
 | LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` recorded on 5a0f599, drawn core |
 
 At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
@@ -130,10 +130,12 @@ run on f1ee91d's netlists, extracted core) every row held: wake-up 2.23 to 3.34 
 current at most 0.043 uA, HD3 -74.0 dBc or better, common-mode margins 65.8 degrees or more and
 comparator offset sigma at most 7.6 mV over 10 samples.
 
-A long transistor run of the whole modulator (`make long-run`, tt, a -6 dBFS tone at 1250 Hz
-over 4096 cycles, `doc/records/long_run.csv`) gives sinc3 words within 0.087 %FS of the model's
+A long transistor run of the whole modulator (`make long-run`, tt, extracted core, a -6 dBFS
+tone at 1250 Hz over 4096 cycles, `doc/records/long_run.csv`, transistors on the delivered
+netlists and the model of 146db51) gives sinc3 words within 0.087 %FS of the model's
 on the same record, and a sine-fit SNDR of 84.2 dB against the model's 83.1 dB, both without
-input noise. SNDR against input level at ff_hot is in `doc/records/sndr_level.csv`.
+input noise. SNDR against input level at ff_hot (model, `make sndr-level` recorded on 146db51)
+is in `doc/records/sndr_level.csv`.
 
 In the sign-off run of fcbd207, as in that of f1ee91d, gear integration stopped on a NaN in the
 supply deck at ss_cold, which then ran with the trapezoidal rule (see `doc/design_notes.rst`);
@@ -147,8 +149,8 @@ failed is on the pending list `signoff/pending`. The locked rows are in
 `signoff/athlix.limits.toml` and `signoff/athlix_gm_core.limits.toml`, which the two
 configurations include. `.ci/run` runs the tests, builds the core's GDS and extraction and the
 decimator's routed netlist (`make flow`), and then runs both configurations. The pending list
-holds one row: the kit's wide-line space rules, which the project's own measurement stands
-beside (a 'tool:' row).
+holds two rows: the stretch SNDR, missed at ff_hot (55.6 dB against 58, model), and the kit's
+wide-line space rules, which the project's own measurement stands beside (a 'tool:' row).
 
 The models configuration simulates the core from Magic's extraction with its parallel units merged
 as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left out
