@@ -19,14 +19,18 @@ ven ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 xdclk clks clk vdd 0 drv
 xden ens en vdd 0 drv
 
-* second integrator's outputs: 1 MOhm differential, 5 pF across, 0.2 pF to ground each
+* second integrator's outputs: 38 MOhm differential (gain2/gm2), C2 of 10 pF across in two
+* anti-parallel halves, and 0.5 pF common-mode capacitance and 10 fF of wire to ground each
 vinp srcp 0 1.65
 vinn srcn 0 1.65
-rsp srcp inp 500k
-rsn srcn inn 500k
-cdiff inp inn 5p
-cgp inp 0 0.2p
-cgn inn 0 0.2p
+rsp srcp inp 19meg
+rsn srcn inn 19meg
+xc2a inp inn cap_cmim w=57.7u l=57.7u
+xc2b inn inp cap_cmim w=57.7u l=57.7u
+xccp inp 0 cap_cmim w=18u l=18u
+xccn inn 0 cap_cmim w=18u l=18u
+cwp inp 0 10f
+cwn inn 0 10f
 
 xcmp inp inn clk en q qb vdd 0 athlix_cmp
 cq q 0 15f

@@ -11,7 +11,7 @@ import numpy as np
 
 from athlix import spice
 from athlix.cli import figure, note, run, signoff_dir
-from athlix.density import bits_from_waveform, charge_balanced, error_pct_fs
+from athlix.density import bits_from_waveform, charge_balanced, error_pct_fs, output_delay
 from athlix.loop import simulate
 from athlix.modulator import JOBS, PERIOD, blocks, whole, window_start
 
@@ -29,7 +29,7 @@ def run_input(folder, vin):
     return whole(folder, f"dsm_{label(vin)}", inputs, window_start() + CYCLES * PERIOD + 20e-9)
 
 
-def density(waves, vin, figures, vddl):
+def density(waves, vin, figures, vddl, vdd):
     """Charge-balanced density, its error, and the swings against the ideal loop."""
     t = waves["time"]
     start = window_start()
@@ -49,7 +49,10 @@ def density(waves, vin, figures, vddl):
                                  figures["id2"], figures["c2"], PERIOD, 2 * CYCLES)
     ideal_peak1 = float(np.max(np.abs(ideal1[len(ideal1) // 2:])))
     ideal_peak2 = float(np.max(np.abs(ideal2[len(ideal2) // 2:])))
-    return {"u": u, "raw": raw, "error": error, "peak1": peak1, "peak2": peak2,
+    # Clock edge to dout through the comparator, latch and down shifter
+    delay, _ = output_delay(t, waves["v(clk)"], vdd / 2, waves["v(dout)"], vddl / 2, rising[0],
+                            rising[-1])
+    return {"u": u, "raw": raw, "error": error, "peak1": peak1, "peak2": peak2, "delay": delay,
             "ratio": max(peak1 / ideal_peak1, peak2 / ideal_peak2),
             "ideal1": ideal_peak1, "ideal2": ideal_peak2}
 
@@ -57,6 +60,7 @@ def density(waves, vin, figures, vddl):
 def measure(argv):
     folder = Path(signoff_dir()) / "function"
     vddl = spice.supply("vddl")
+    vdd = spice.supply("vdd")
 
     # Block figures at this corner
     note("block runs")
@@ -66,7 +70,7 @@ def measure(argv):
     note("whole-circuit runs")
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         waves = list(pool.map(lambda vin: run_input(folder, vin), INPUTS))
-    results = [density(wave, vin, figures, vddl) for wave, vin in zip(waves, INPUTS)]
+    results = [density(wave, vin, figures, vddl, vdd) for wave, vin in zip(waves, INPUTS)]
 
     # Figures
     figure("gm1_us", figures["gm1"] * 1e6)
@@ -88,6 +92,7 @@ def measure(argv):
         figure(f"v1_peak_ideal_{name}", result["ideal1"])
         figure(f"v2_peak_ideal_{name}", result["ideal2"])
     figure("swing_ratio", max(result["ratio"] for result in results))
+    figure("dout_delay_ns", max(result["delay"] for result in results) * 1e9)
     figure("density_error_pct", max(abs(result["error"]) for result in results))
 
 

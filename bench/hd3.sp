@@ -1,5 +1,7 @@
 athlix hd3 transconductor linearity
-* Outputs held at the bias block's vcm by the bench, C1 attached; 0.4 Vpp differential at 1 kHz.
+* The differential output held at zero by the bench and the common mode by the integrator's own
+* loop, C1 attached; 0.4 Vpp differential at 1 kHz. bench/hd3.py runs this deck and adds the
+* saturation margins of the core's sinks and cascodes, found by their nets.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -29,19 +31,22 @@ rsn sn inn 1k
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
 
-* outputs held at a copy of vcm, so the divider carries no output current
-ecm cmx 0 vcm 0 1
-vop outp cmx 0
-von outn cmx 0
+* differential output held at zero; its current is the differential output current
+vod outp outn 0
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vop) i(von)
+
+* common-mode state at zero input
+op
+let cmc_v = v(xint1.cmc)
+print cmc_v
+save i(vod)
 
 * gain and input offset at zero input
 dc vin -0.01 0.01 0.01
-let idc = (i(vop)-i(von))/2
+let idc = i(vod)
 let gm = (idc[2]-idc[0])/0.02
 let gm1_us = gm*1e6
 let offset_mv = -idc[1]/gm*1e3
@@ -50,7 +55,7 @@ echo "offset_mv = $&offset_mv"
 
 * one settling period, two analysed
 tran 0.5u 3m 0 0.5u
-let idiff = (i(vop)-i(von))/2
+let idiff = i(vod)
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 athlix gm_core hd3 transconductor core linearity
-* The core alone, outputs held at a buffered copy of vcm and C1 as load, 0.4 Vpp differential at 1 kHz
+* The core alone with its common-mode amplifier and C1 as load, the differential output held at
+* zero by the bench and the common mode by the loop, 0.4 Vpp differential at 1 kHz
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -41,19 +42,22 @@ xc7 outp outn cap_cmim w=30u l=30u
 xc8 outp outn cap_cmim w=30u l=30u
 xc9 outp outn cap_cmim w=30u l=30u
 
-* outputs held at a buffered copy of vcm, so the divider carries no output current
-ecm cmx 0 vcm 0 1
-vop outp cmx 0
-von outn cmx 0
+* differential output held at zero; its current is the differential output current
+vod outp outn 0
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vop) i(von)
+
+* common-mode state at zero input
+op
+let cmc_v = v(cmc)
+print cmc_v
+save i(vod)
 
 * gain and input offset at zero input
 dc vin -0.01 0.01 0.01
-let idc = (i(vop)-i(von))/2
+let idc = i(vod)
 let gm = (idc[2]-idc[0])/0.02
 let gm1_us = gm*1e6
 let offset_mv = -idc[1]/gm*1e3
@@ -62,7 +66,7 @@ echo "offset_mv = $&offset_mv"
 
 * one settling period, two analysed
 tran 0.5u 3m 0 0.5u
-let idiff = (i(vop)-i(von))/2
+let idiff = i(vod)
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

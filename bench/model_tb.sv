@@ -17,6 +17,9 @@ module athlix_model_tb #(
   parameter real CMP_OFFSET = 0.0,
   parameter real NOISE_DENSITY = 0.0,
   parameter real FLICKER_CORNER = 0.0,
+  parameter real ICLIP1 = 1.7e-6,
+  parameter real V1_LIMIT = 2.0,
+  parameter real V2_LIMIT = 2.5,
   parameter int  SEED = 1
 );
 
@@ -33,12 +36,19 @@ module athlix_model_tb #(
 
   real dc, amplitude, frequency, start;
   integer cycles, file;
-  string out;
+  string out, schedule;
+
+  // Piecewise-linear input from a schedule file of 'time_ns volts' lines, in place of dc
+  localparam int POINTS = 64;
+  real schedule_time [POINTS];
+  real schedule_value [POINTS];
+  integer points = 0;
 
   athlix_dsm_model #(
     .GM1(GM1), .K2(K2), .K3(K3), .OFFSET(OFFSET), .C1(C1), .GOUT1(GOUT1), .ID1(ID1),
     .GM2(GM2), .C2(C2), .GOUT2(GOUT2), .ID2(ID2), .CMP_OFFSET(CMP_OFFSET),
-    .NOISE_DENSITY(NOISE_DENSITY), .FLICKER_CORNER(FLICKER_CORNER), .SEED(SEED)
+    .NOISE_DENSITY(NOISE_DENSITY), .FLICKER_CORNER(FLICKER_CORNER), .ICLIP1(ICLIP1),
+    .V1_LIMIT(V1_LIMIT), .V2_LIMIT(V2_LIMIT), .SEED(SEED)
   ) dut (.*);
 
   // Read the run's settings
@@ -49,7 +59,37 @@ module athlix_model_tb #(
     if (!$value$plusargs("start=%f", start)) $fatal(1, "no +start (ns)");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles");
     if (!$value$plusargs("out=%s", out)) $fatal(1, "no +out");
+    if ($value$plusargs("schedule=%s", schedule)) read_schedule(schedule);
   end
+
+  task automatic read_schedule(input string path);
+    integer handle, count;
+    real time_ns, value;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot read %s", path);
+    while (!$feof(handle)) begin
+      count = $fscanf(handle, "%f %f\n", time_ns, value);
+      if (count == 2) begin
+        if (points == POINTS) $fatal(1, "%s has more than %0d points", path, POINTS);
+        if (points > 0 && time_ns <= schedule_time[points - 1])
+          $fatal(1, "%s: times must rise", path);
+        schedule_time[points] = time_ns;
+        schedule_value[points] = value;
+        points++;
+      end else if (count != -1) $fatal(1, "%s: cannot read a line", path);
+    end
+    $fclose(handle);
+    if (points == 0) $fatal(1, "%s has no points", path);
+  endtask
+
+  function automatic real scheduled(input real now);
+    if (now <= schedule_time[0]) return schedule_value[0];
+    for (int index = 1; index < points; index++)
+      if (now < schedule_time[index])
+        return schedule_value[index - 1] + (schedule_value[index] - schedule_value[index - 1])
+               * (now - schedule_time[index - 1]) / (schedule_time[index] - schedule_time[index - 1]);
+    return schedule_value[points - 1];
+  endfunction
 
   // Clock and enable as the transistor benches drive them
   initial begin
@@ -66,7 +106,8 @@ module athlix_model_tb #(
 
   // Input at 64 points a period
   always begin
-    vin = dc + amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
+    vin = (points > 0 ? scheduled($realtime) : dc)
+          + amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
     inp = COMMON_MODE + vin / 2.0;
     inn = COMMON_MODE - vin / 2.0;
     #(PERIOD / 64.0);

@@ -9,14 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import numpy as np
 
-from athlix import MeasureError, spice
+from athlix import MeasureError, model, spice
 from athlix.cli import figure, note, run, signoff_dir
 from athlix.density import bits_from_waveform, charge_balanced, decisions, error_pct_fs
-from athlix.modulator import PERIOD, blocks, whole, window_start
+from athlix.modulator import PERIOD, whole, window_start
 
-LEVELS = [0.6, 1.0, 2.0]
+# The overload onsets of the delivered core at ss_cold and tt (0.63 and 0.82 V) are levels too
+LEVELS = [0.6, 0.63, 0.82, 1.0, 2.0]
 RETURN = 0.2
-LEVEL_CYCLES = 24
+LEVEL_CYCLES = 40
 SKIP_CYCLES = 8
 RETURN_CYCLES = 56
 RECOVERED_AFTER = 24
@@ -37,32 +38,44 @@ def schedule(sign):
     return steps
 
 
-def input_sources(sign):
-    """Return vsp and vsn as PWL sources that step at the falling clock edges between levels."""
+def input_points(sign):
+    """Return the differential input as (time, volts) points that step at the falling clock
+    edges between levels."""
     start = window_start()
     levels = [sign * level for level in LEVELS] + [sign * RETURN]
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
         change = start + (index * LEVEL_CYCLES - 0.5) * PERIOD
         points += [(change, levels[index - 1]), (change + RAMP, level)]
+    return points
+
+
+def input_sources(sign):
+    """Return vsp and vsn as PWL sources of the input points."""
+    points = input_points(sign)
     half = " ".join(f"{t:.9g} {v / 2:.6g}" for t, v in points)
     minus = " ".join(f"{t:.9g} {-v / 2:.6g}" for t, v in points)
     return f"vsp sp cmi pwl({half})\nvsn sn cmi pwl({minus})"
 
 
+CYCLES = len(LEVELS) * LEVEL_CYCLES + RETURN_CYCLES
+
+
 def stop_time():
-    return window_start() + (len(LEVELS) * LEVEL_CYCLES + RETURN_CYCLES) * PERIOD + 20e-9
+    return window_start() + CYCLES * PERIOD + 20e-9
 
 
 def readings(waves, sign, figures, vddl):
-    """Return at every step the bitstream's own density, as a decimator reads it, referred to
-    the input in % of full scale, and the charge-balanced density.
+    """Return at every step the density that a long reading would give, referred to the input
+    in % of full scale, beside the raw density of the window's bits.
 
-    The charge-balanced density holds only while the first integrator integrates, so it judges
-    the recovered loop alone; in overload V1 clips and only the bits tell.
+    The reading is the charge-balanced density, held within +-1: while the loop integrates it
+    resolves far less than one bit of the window, and in overload V1 rests clipped at both
+    ends, so it equals the raw density of all ones.
     """
     t = waves["time"]
     start = window_start()
+    scale = figures["id1"] / figures["gm1"] / (2 * VFS) * 100
     results = []
     for vin, first, count in schedule(sign):
         rising = start + PERIOD * (first + np.arange(count + 1))
@@ -70,9 +83,27 @@ def readings(waves, sign, figures, vddl):
         v1_start, v1_end = np.interp([rising[0], rising[-1]], t, waves["v1"])
         u = charge_balanced(bits, v1_start, v1_end, figures["c1"], figures["id1"], PERIOD)
         raw = float(np.mean(decisions(bits)))
-        reading = raw * figures["id1"] / figures["gm1"] / (2 * VFS) * 100
-        results.append({"vin": vin, "u": u, "raw": raw, "reading_pct": reading})
+        results.append({"vin": vin, "u": u, "raw": raw, "reading_pct": np.clip(u, -1, 1) * scale,
+                        "raw_reading_pct": raw * scale})
     return results
+
+
+def count_difference(model_bits, transistor_bits):
+    """Return the largest difference, in decisions, between the running counts of ones of the
+    model's and the transistors' bitstreams over the same cycles."""
+    model_bits = np.asarray(model_bits)
+    transistor_bits = np.asarray(transistor_bits)
+    if model_bits.shape != transistor_bits.shape or model_bits.size == 0:
+        raise MeasureError(f"bitstreams of {model_bits.size} and {transistor_bits.size} cycles")
+    if not set(np.unique(np.concatenate([model_bits, transistor_bits]))) <= {0, 1}:
+        raise MeasureError("a bit is neither 0 nor 1")
+    return float(np.max(np.abs(np.cumsum(model_bits - transistor_bits))))
+
+
+def all_bits(waves, vddl):
+    """Return the transistors' bit of every cycle of the schedule."""
+    rising = window_start() + PERIOD * np.arange(CYCLES)
+    return bits_from_waveform(waves["time"], waves["v(dout)"], rising + PERIOD / 2, vddl / 2)
 
 
 def foldback(results, sign):
@@ -86,22 +117,36 @@ def foldback(results, sign):
 
 
 def label(vin):
-    return f"{'m' if vin < 0 else 'p'}{abs(vin) * 10:.0f}"
+    return f"{'m' if vin < 0 else 'p'}{abs(vin) * 100:.0f}"
 
 
 def measure(argv):
     folder = Path(signoff_dir()) / "overrange"
     vddl = spice.supply("vddl")
 
-    # Block figures at this corner
-    note("block runs")
-    figures = blocks(folder)
+    # Both directions on transistors, one transient each, beside the model's block runs
+    note("whole-circuit runs and the model's block runs")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        runs = [pool.submit(whole, folder, f"over_{'p' if sign > 0 else 'm'}",
+                            input_sources(sign), stop_time()) for sign in (1, -1)]
+        parameters, extracted = pool.submit(model.extract, folder / "blocks").result()
+        waves = [job.result() for job in runs]
+    figures = {"gm1": parameters["GM1"], "id1": parameters["ID1"], "c1": parameters["C1"]}
 
-    # Both directions, one transient each
-    note("whole-circuit runs")
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        waves = list(pool.map(lambda sign: whole(folder, f"over_{'p' if sign > 0 else 'm'}",
-                                                 input_sources(sign), stop_time()), (1, -1)))
+    # The model on the same schedule, without its input noise
+    quiet = dict(parameters, NOISE_DENSITY=0.0)
+    differences = []
+    for sign, wave in zip((1, -1), waves):
+        window = model.simulate(folder, f"model_{'p' if sign > 0 else 'm'}", quiet,
+                                window_start(), CYCLES, schedule=input_points(sign))
+        difference = count_difference(window["bits"], all_bits(wave, vddl))
+        figure(f"model_count_difference_{'p' if sign > 0 else 'm'}", difference)
+        differences.append(difference)
+    figure("model_count_difference", max(differences))
+    figure("iclip1_ua", parameters["ICLIP1"] * 1e6)
+    figure("v1_limit_v", parameters["V1_LIMIT"])
+    figure("v2_limit_v", parameters["V2_LIMIT"])
+    figure("cmc1_v", extracted["cmc1"])
 
     falls = []
     errors = []
@@ -109,6 +154,7 @@ def measure(argv):
         results = readings(wave, sign, figures, vddl)
         for result in results[:-1]:
             figure(f"reading_pct_{label(result['vin'])}", result["reading_pct"])
+            figure(f"raw_reading_pct_{label(result['vin'])}", result["raw_reading_pct"])
         recovered = results[-1]
         error = error_pct_fs(recovered["u"], recovered["vin"], figures["gm1"], figures["id1"])
         figure(f"reading_pct_{label(recovered['vin'])}_after", recovered["reading_pct"])

@@ -3,7 +3,8 @@
 `timescale 1ns / 1fs
 
 module athlix_dsm_model #(
-  // First integrator: C1 dV1/dt = GM1 (vin + K2 vin^2 + K3 vin^3 + OFFSET + noise) - ID1 D - GOUT1 V1
+  // First integrator: C1 dV1/dt = clip(GM1 (vin + K2 vin^2 + K3 vin^3 + OFFSET + noise), ICLIP1)
+  //                   - ID1 D - GOUT1 V1, with abs(V1) <= V1_LIMIT
   parameter real GM1 = 1.36e-6,            // S
   parameter real K2 = 0.0,                 // 1/V
   parameter real K3 = 0.0,                 // 1/V^2
@@ -11,12 +12,15 @@ module athlix_dsm_model #(
   parameter real C1 = 12.0e-12,            // F
   parameter real GOUT1 = 1.37e-9,          // S
   parameter real ID1 = 1.2e-6,             // A
+  parameter real ICLIP1 = 1.7e-6,          // A, the core's differential output at full steering
+  parameter real V1_LIMIT = 2.0,           // V, differential
 
-  // Second integrator: C2 dV2/dt = GM2 V1 - ID2 D - GOUT2 V2
+  // Second integrator: C2 dV2/dt = GM2 V1 - ID2 D - GOUT2 V2, with abs(V2) <= V2_LIMIT
   parameter real GM2 = 10.0e-6,            // S
   parameter real C2 = 10.0e-12,            // F
   parameter real GOUT2 = 26.0e-9,          // S
   parameter real ID2 = 1.5e-6,             // A
+  parameter real V2_LIMIT = 2.5,           // V, differential
 
   // Comparator: D = sign(V2 + CMP_OFFSET) at the rising clock edge
   parameter real CMP_OFFSET = 0.0,         // V
@@ -97,6 +101,12 @@ module athlix_dsm_model #(
     return vin + K2 * vin * vin + K3 * vin * vin * vin + OFFSET;
   endfunction
 
+  function automatic real limit(input real value, input real bound);
+    if (value > bound) return bound;
+    if (value < -bound) return -bound;
+    return value;
+  endfunction
+
   function automatic real gaussian();
     return $dist_normal(seed, 0, 1000000) * 1.0e-6;
   endfunction
@@ -108,9 +118,10 @@ module athlix_dsm_model #(
       if (last_time < release_time) last_time = release_time;
       dt = ($realtime - last_time) * 1.0e-9;
       vin = inp - inn;
-      slope1 = (GM1 * transfer(vin + noise) - ID1 * decision - GOUT1 * v1) / C1;
-      v2 = v2 + (GM2 * (v1 + slope1 * dt / 2.0) - ID2 * decision - GOUT2 * v2) * dt / C2;
-      v1 = v1 + slope1 * dt;
+      slope1 = (limit(GM1 * transfer(vin + noise), ICLIP1) - ID1 * decision - GOUT1 * v1) / C1;
+      v2 = limit(v2 + (GM2 * (v1 + slope1 * dt / 2.0) - ID2 * decision - GOUT2 * v2) * dt / C2,
+                 V2_LIMIT);
+      v1 = limit(v1 + slope1 * dt, V1_LIMIT);
     end
     last_time = $realtime;
   endtask

@@ -28,7 +28,7 @@ xpnc vbnc vbp vdd vdd sg13_hv_pmos w=8u l=5u ng=2
 xmnc vbnc vbnc vss vss sg13_hv_nmos w=1u l=10u ng=2
 xsnc vbnc enb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* vcm, vdd/2 from a 660 kOhm rhigh divider (2.5 uA), cut in power-down
+* vcm, vdd/2 from two rhigh halves of about 356 kOhm each (4.6 uA at 3.3 V), cut in power-down
 xsvcm vt enb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xrv1 vt vcm vdd rhigh w=0.5u l=110u
 xrv2 vcm vss vss rhigh w=0.5u l=110u

@@ -113,6 +113,15 @@ xqp q la vdd vdd sg13_hv_pmos w=2u l=0.4u
 xqbn qb lb vss vss sg13_hv_nmos w=1u l=0.45u
 xqbp qb lb vdd vdd sg13_hv_pmos w=2u l=0.4u
 
+* hold the inner stack nodes in power-down
+* Each of these nodes has both neighbours off while en is low, so it is tied to the rail it sits
+* at. bm2 follows bm1 through xbp2, whose gate sn is held low.
+xmbmpd mbm enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xsqmpd sqm en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xspmpd spm en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xsnmpd snm en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xbm1pd bm1 en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+
 * wire loads
 cwxp xp vss 2f
 cwxn xn vss 2f

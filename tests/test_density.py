@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from athlix import MeasureError
-from athlix.density import bits_from_waveform, charge_balanced, error_pct_fs, worst_error
+from athlix.density import bits_from_waveform, charge_balanced, error_pct_fs, worst_error, output_delay
 
 PERIOD = 976.5625e-9
 GM1 = 1.65e-6
@@ -118,3 +118,41 @@ def test_undecided_sample_fails():
         bits_from_waveform(t, dout, [0.6e-6, 1.5e-6], 1.65)
     with pytest.raises(MeasureError, match="leave the record"):
         bits_from_waveform(t, dout, [0.6e-6, 5e-6], 1.65)
+
+
+# Clock to dout delay
+
+def clocked(delays, period=1e-6, steps=2000):
+    """Return a clock and a dout that toggles after each rising edge by the given delays."""
+    cycles = len(delays) + 2
+    t = np.linspace(0, cycles * period, cycles * steps + 1)
+    clock = np.where((t / period) % 1 < 0.5, 3.3, 0.0)
+    dout = np.zeros_like(t)
+    level = 0.0
+    for index, delay in enumerate(delays):
+        level = 1.2 - level
+        dout[t >= (index + 1) * period + delay] = level
+    return t, clock, dout
+
+
+def test_output_delay_known_answer_in_both_orders():
+    print("dout 3 ns and 12 ns after the edges")
+    t, clock, dout = clocked([3e-9, 12e-9, 3e-9])
+    delay, count = output_delay(t, clock, 1.65, dout, 0.6, 0.0, 5e-6)
+    assert delay == pytest.approx(12e-9, abs=1e-9) and count == 3
+    t, clock, dout = clocked([12e-9, 3e-9, 3e-9])
+    assert output_delay(t, clock, 1.65, dout, 0.6, 0.0, 5e-6)[0] == pytest.approx(12e-9, abs=1e-9)
+    t, clock, dout = clocked([30e-9, 3e-9])
+    assert output_delay(t, clock, 1.65, dout, 0.6, 0.0, 4e-6)[0] == pytest.approx(30e-9, abs=1e-9)
+
+
+def test_output_delay_bad_input_fails():
+    t, clock, dout = clocked([3e-9, 3e-9])
+    with pytest.raises(MeasureError, match="never changes"):
+        output_delay(t, clock, 1.65, np.zeros_like(t), 0.6, 0.0, 3e-6)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        output_delay(t, np.zeros_like(t), 1.65, dout, 0.6, 0.0, 3e-6)
+    glitch = dout.copy()
+    glitch[(t > 2.3e-6) & (t < 2.4e-6)] = 1.2 - glitch[(t > 2.3e-6) & (t < 2.4e-6)]
+    with pytest.raises(MeasureError, match="more than once"):
+        output_delay(t, clock, 1.65, glitch, 0.6, 0.0, 4e-6)

@@ -39,25 +39,29 @@ def record(sign, levels, gm1_loop=FIGURES["gm1"]):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_saturated_levels_read_full_and_the_return_reads_its_input(sign):
-    levels = [sign * 0.6, sign * 1.0, sign * 2.0, sign * 0.2]
+    levels = [sign * level for level in (0.6, 0.63, 0.82, 1.0, 2.0, 0.2)]
     results = overrange.readings(record(sign, levels), sign, FIGURES, 1.2)
     readings = [result["reading_pct"] for result in results]
-    print("readings", [f"{value:+.1f}" for value in readings])
+    print("readings", [f"{value:+.2f}" for value in readings])
 
-    # 0.6 V reads 75% within the 16-cycle window's two-bit grain; 1.0 and 2.0 V overload
-    assert readings[0] == pytest.approx(sign * 75, abs=2 / 16 * FULL)
-    assert readings[1] == pytest.approx(sign * FULL)
-    assert readings[2] == pytest.approx(sign * FULL)
-    error = error_pct_fs(results[3]["u"], sign * 0.2, FIGURES["gm1"], FIGURES["id1"])
+    # The charge-balanced reading resolves 0.03 V steps far inside one bit of 32 cycles;
+    # 1.0 and 2.0 V overload and read full
+    assert readings[0] == pytest.approx(sign * 75, abs=0.2)
+    assert readings[1] == pytest.approx(sign * 78.75, abs=0.2)
+    assert readings[2] == pytest.approx(sign * 102.5, abs=0.3)
+    assert readings[3] == pytest.approx(sign * FULL)
+    assert readings[4] == pytest.approx(sign * FULL)
+    assert abs(results[0]["raw_reading_pct"] - sign * 75) < 2 / 32 * FULL + 1e-9
+    error = error_pct_fs(results[5]["u"], sign * 0.2, FIGURES["gm1"], FIGURES["id1"])
     assert abs(error) < 0.1
     assert overrange.foldback(results, sign) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_wrong_gain_shows_in_the_recovery_error():
     # A loop 8% short of the block's gm1 reads 8% of 0.2 V low: 2% of the 0.8 V full scale
-    results = overrange.readings(record(1, [0.6, 1.0, 2.0, 0.2], FIGURES["gm1"] * 0.92), 1,
-                                 FIGURES, 1.2)
-    error = error_pct_fs(results[3]["u"], 0.2, FIGURES["gm1"], FIGURES["id1"])
+    results = overrange.readings(record(1, [0.6, 0.63, 0.82, 1.0, 2.0, 0.2], FIGURES["gm1"] * 0.92),
+                                 1, FIGURES, 1.2)
+    error = error_pct_fs(results[5]["u"], 0.2, FIGURES["gm1"], FIGURES["id1"])
     print(f"recovery error {error:+.3f} %FS")
     assert error == pytest.approx(-2.0, abs=0.1)
 
@@ -90,8 +94,8 @@ def test_too_few_steps_fail():
 
 
 def test_short_record_fails():
-    waves = record(1, [0.6, 1.0, 2.0, 0.2])
-    cut = waves["time"] < window_start() + 80 * PERIOD
+    waves = record(1, [0.6, 0.63, 0.82, 1.0, 2.0, 0.2])
+    cut = waves["time"] < window_start() + 230 * PERIOD
     with pytest.raises(MeasureError, match="leave the record"):
         overrange.readings({name: values[cut] for name, values in waves.items()}, 1, FIGURES, 1.2)
 
@@ -102,4 +106,27 @@ def test_inputs_step_between_clock_edges():
     start = window_start()
     steps = [(time - start) / PERIOD for time in times[1::2]]
     print("steps at cycles", [f"{step:.3f}" for step in steps])
-    assert steps == pytest.approx([23.5, 47.5, 71.5])
+    assert steps == pytest.approx([39.5, 79.5, 119.5, 159.5, 199.5])
+    points = overrange.input_points(-1)
+    assert points[0][1] == -0.6 and points[-1][1] == -0.2
+
+
+# Model against transistors on the schedule
+
+def test_count_difference_known_answer_in_both_orders():
+    model_bits = [1, 1, 1, 1, 0, 1, 0, 1]
+    circuit_bits = [1, 1, 0, 0, 0, 1, 1, 1]
+    print("running counts differ by 0, 0, 1, 2, 2, 2, 1, 1")
+    assert overrange.count_difference(model_bits, circuit_bits) == 2.0
+    assert overrange.count_difference(circuit_bits, model_bits) == 2.0
+    stuck = [1] * 8
+    assert overrange.count_difference(stuck, [1, 0] * 4) == 4.0
+
+
+def test_count_difference_bad_input_fails():
+    with pytest.raises(MeasureError):
+        overrange.count_difference([1, 0, 1], [1, 0])
+    with pytest.raises(MeasureError):
+        overrange.count_difference([], [])
+    with pytest.raises(MeasureError):
+        overrange.count_difference([1, 2], [1, 0])

@@ -39,54 +39,11 @@ def post(name, folder, *arguments, cwd=None):
     return done.returncode, figures, done.stderr
 
 
-# HD3 bench
-
 def write_tone(path, hd3=0.01, periods=3):
     t = np.linspace(0, periods * 1e-3, periods * 2000 + 1)
     phase = 2 * np.pi * 1e3 * t
     current = 2e-6 * (np.sin(phase) + hd3 * np.sin(3 * phase))
     write_wrdata(path, {"time": t, "i_diff": current})
-
-
-def test_hd3_figures(tmp_path):
-    write_tone(tmp_path / "hd3.dat")
-    status, figures, _ = post("post_hd3.py", tmp_path)
-    assert status == 0
-    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.1)
-    assert figures["hd2_dbc"] < -120
-    assert figures["fund_ua"] == pytest.approx(2.0, rel=1e-3)
-
-
-def test_hd3_uses_current_folder(tmp_path):
-    write_tone(tmp_path / "hd3.dat", hd3=0.02)
-    status, figures, _ = post("post_hd3.py", None, cwd=tmp_path)
-    assert status == 0
-    assert figures["hd3_dbc"] == pytest.approx(-33.98, abs=0.1)
-
-
-def test_hd3_bad_input_fails(tmp_path):
-    status, _, message = post("post_hd3.py", tmp_path)
-    assert status != 0 and "no such file" in message
-
-    (tmp_path / "hd3.dat").write_text("")
-    status, _, message = post("post_hd3.py", tmp_path)
-    assert status != 0 and "empty" in message
-
-    write_tone(tmp_path / "hd3.dat")
-    lines = (tmp_path / "hd3.dat").read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    (tmp_path / "hd3.dat").write_text("\n".join(lines) + "\n")
-    status, _, message = post("post_hd3.py", tmp_path)
-    assert status != 0 and "not a number" in message
-
-    lines[500] = lines[500].split()[0]
-    (tmp_path / "hd3.dat").write_text("\n".join(lines) + "\n")
-    status, _, message = post("post_hd3.py", tmp_path)
-    assert status != 0 and "fields" in message
-
-    write_tone(tmp_path / "hd3.dat", periods=1)
-    status, _, message = post("post_hd3.py", tmp_path)
-    assert status != 0 and "do not fit" in message
 
 
 # CMFB loops

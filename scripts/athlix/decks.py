@@ -15,3 +15,13 @@ rsn sn inn 1k
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
 """
+
+
+def plant_input_offset(body, volts):
+    """Return a body whose input path carries a source of volts in series with inp, so that
+    the transconductor sees vin + volts; a known offset for the model's sign."""
+    if not volts:
+        return body
+    if body.count("rsp sp inp 1k") != 1:
+        raise ValueError("the body has no single 'rsp sp inp 1k' line to plant an offset on")
+    return body.replace("rsp sp inp 1k", f"rsp sp inq 1k\nvplant_input inp inq {volts:.6g}")

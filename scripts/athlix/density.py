@@ -57,6 +57,28 @@ def worst_error(errors):
     return max(errors, key=abs)
 
 
+def output_delay(t, clock, clock_threshold, dout, dout_threshold, start, stop):
+    """Return the longest delay from a rising clock edge to the change of dout that it makes,
+    over the edges between start and stop, and the number of changes seen.
+
+    dout may change only once a period, after the edge that decides it; a change with no
+    rising edge before it in the same period fails.
+    """
+    rises = crossings(t, clock, clock_threshold, rising=True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise MeasureError(f"fewer than two rising clock edges between {start:g} and {stop:g} s")
+    changes = np.sort(np.concatenate([crossings(t, dout, dout_threshold, rising=True),
+                                      crossings(t, dout, dout_threshold, rising=False)]))
+    changes = changes[(changes >= rises[0]) & (changes <= rises[-1])]
+    if len(changes) == 0:
+        raise MeasureError("dout never changes between the clock edges")
+    owner = np.searchsorted(rises, changes, side="right") - 1
+    if len(np.unique(owner)) != len(owner):
+        raise MeasureError("dout changes more than once in a clock period")
+    return float(np.max(changes - rises[owner])), len(changes)
+
+
 def bits_from_waveform(t, dout, edges, threshold):
     """Sample a digital waveform at the given times into 0/1 bits.
 

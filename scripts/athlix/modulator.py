@@ -5,8 +5,8 @@ import math
 import os
 from pathlib import Path
 
-from athlix import MeasureError, spice
-from athlix.decks import INT1_WITH_INPUT
+from athlix import MeasureError, headroom, spice
+from athlix.decks import INT1_WITH_INPUT, plant_input_offset
 from athlix.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -42,38 +42,49 @@ def window_start(settle=SETTLE):
     return CLOCK_DELAY + count * PERIOD + EDGE / 2
 
 
-def int1_block(folder):
-    """gm1 and DC gain with the outputs held at vcm and the DAC on them, and C1."""
-    body = INT1_WITH_INPUT + f"""
+def int1_probe(folder, name, body):
+    """Run a first-integrator block body whose control section holds {probes} after an
+    operating point; check the common-mode loop's state and return the printed figures."""
+    lines, printed = headroom.probes(spice.cells(), "xint1.xcore", "xint1.cmc")
+    log = spice.run(folder, name, body.replace("{probes}", lines))
+    state = headroom.check(spice.values(log, printed))
+    return log, state
+
+
+def int1_block(folder, input_offset=0.0):
+    """gm1 and DC gain with the differential output held at zero and the DAC on it, and C1.
+
+    Only the difference of the outputs is held (vod), so the integrator's own common-mode loop
+    sets the common mode and cmc; each run checks that state.
+    """
+    body = plant_input_offset(INT1_WITH_INPUT, input_offset) + f"""
 vq q 0 {{vdd}}
 vqb qb 0 0
 xdac q qb vbn vbnc outp outn o2p o2n en vdd 0 athlix_dac
 ecm cmx 0 vcm 0 1
-vdo vdo 0 0
-eop xp cmx vdo 0 0.5
-eon xn cmx vdo 0 -0.5
-vop outp xp 0
-von outn xn 0
 vo2p o2p cmx 0
 vo2n o2n cmx 0
+vod outp outn 0
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+op
+{{probes}}
 dc vin -0.01 0.01 0.01
-let idiff = (i(vop)-i(von))/2
-let gm = (idiff[2]-idiff[0])/0.02
-let gm1 = gm
+let gm1 = (i(vod)[2]-i(vod)[0])/0.02
 print gm1
-dc vdo -0.01 0.01 0.01
-let iout = (i(vop)-i(von))/2
-let gout1 = abs((iout[2]-iout[0])/0.02)
+dc vod -0.01 0.01 0.01
+let gout1 = abs((i(vod)[2]-i(vod)[0])/0.02)
 print gout1
 .endc
 """
-    held = spice.values(spice.run(folder, "int1_gm", body), ["gm1", "gout1"])
+    log, state = int1_probe(folder, "int1_gm", body)
+    held = spice.values(log, ["gm1", "gout1"])
     held["gain1"] = held["gm1"] / held["gout1"]
+    held["cmc1"] = state["cmc_v"]
+    held["margin1"] = state["least_margin_v"]
 
-    # Differential capacitance at 10 kHz, outputs held at vcm with 1 V differential AC on them
+    # Differential capacitance at 10 kHz, 1 V differential AC across the outputs
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -82,23 +93,25 @@ vcmi inp 0 2.1
 vcmj inn 0 2.1
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
-ecm cmx 0 vcm 0 1
-vop outp cmx dc 0 ac 0.5
-von outn cmx dc 0 ac -0.5
+vod outp outn dc 0 ac 1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+op
+{{probes}}
 ac lin 1 10k 10k
-let c1 = abs(imag(i(vop)-i(von)))/2/(2*pi*1e4)
+let c1 = abs(imag(i(vod)))/(2*pi*1e4)
 print c1
 .endc
 """
-    held.update(spice.values(spice.run(folder, "int1_c", body), ["c1"]))
+    log, _ = int1_probe(folder, "int1_c", body)
+    held.update(spice.values(log, ["c1"]))
     return held
 
 
 def int2_block(folder):
-    """gm2 and DC gain with the outputs held at vcm and the DAC on them, and C2."""
+    """gm2 and DC gain with the differential output held at zero and the DAC on it, and C2;
+    the second integrator's own common-mode loop sets its common mode."""
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -113,23 +126,17 @@ vq q 0 {{vdd}}
 vqb qb 0 0
 xdac q qb vbn vbnc o1p o1n outp outn en vdd 0 athlix_dac
 ecm cmx 0 vcm 0 1
-vdo vdo 0 0
-eop xp cmx vdo 0 0.5
-eon xn cmx vdo 0 -0.5
-vop outp xp 0
-von outn xn 0
 vo1p o1p cmx 0
 vo1n o1n cmx 0
+vod outp outn 0
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 dc vin -0.01 0.01 0.01
-let idiff = (i(vop)-i(von))/2
-let gm2 = (idiff[2]-idiff[0])/0.02
+let gm2 = (i(vod)[2]-i(vod)[0])/0.02
 print gm2
-dc vdo -0.01 0.01 0.01
-let iout = (i(vop)-i(von))/2
-let gout2 = abs((iout[2]-iout[0])/0.02)
+dc vod -0.01 0.01 0.01
+let gout2 = abs((i(vod)[2]-i(vod)[0])/0.02)
 print gout2
 .endc
 """
@@ -142,14 +149,12 @@ vpre pre 0 0
 {REFERENCE}
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
 xint2 vcm vcm outp outn vcm vbn vbnc vbp vbpc pre en vdd 0 athlix_int2
-ecm cmx 0 vcm 0 1
-vop outp cmx dc 0 ac 0.5
-von outn cmx dc 0 ac -0.5
+vod outp outn dc 0 ac 1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 ac lin 1 10k 10k
-let c2 = abs(imag(i(vop)-i(von)))/2/(2*pi*1e4)
+let c2 = abs(imag(i(vod)))/(2*pi*1e4)
 print c2
 .endc
 """
@@ -234,23 +239,32 @@ option method=gear reltol=1e-4 trtol=20
 * Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
 * gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C
 optran 0 0 0 1n 2u 0
-save v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran {step} {stop} 0 {max_step}
 let v1 = v(xdut.v1p)-v(xdut.v1n)
 let v2 = v(xdut.v2p)-v(xdut.v2n)
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(dout) v1 v2
+wrdata {name}.dat v(dout) v1 v2 v(clk)
 .endc
 """
 
 
-def whole(folder, name, inputs, stop, minutes=30):
+def whole(folder, name, inputs, stop, minutes=30, input_offset=0.0, comparator_offset=0.0):
     """Run the whole modulator and return its waveforms: dout, V1 and V2 differential.
 
     A run that stops on 'timestep too small' is run once more with the trapezoidal rule in
-    place of gear.
+    place of gear. A planted input or comparator offset puts a source of that many volts in
+    series with the transconductor's inp (in the bench) or the comparator's inp (in a copy of
+    athlix_dsm made for this run).
     """
-    spice.run_gear_then_trap(folder, name, whole_body(name, inputs, stop, 2e-9, 10e-9), minutes)
+    body = plant_input_offset(whole_body(name, inputs, stop, 2e-9, 10e-9), input_offset)
+    netlist = spice.cells()
+    if comparator_offset:
+        if netlist.count("xcmp v2p v2n ") != 1:
+            raise MeasureError("athlix_dsm has no single 'xcmp v2p v2n' line")
+        netlist = netlist.replace(
+            "xcmp v2p v2n ", f"vplant_comparator v2px v2p {comparator_offset:.6g}\nxcmp v2px v2n ")
+    spice.run_gear_then_trap(folder, name, body, minutes, netlist=netlist)
     return read_wrdata(Path(folder) / f"{name}.dat")

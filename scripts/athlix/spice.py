@@ -107,11 +107,11 @@ def with_trap(body):
     return _GEAR.sub("method=trap", body)
 
 
-def run_gear_then_trap(folder, name, body, minutes=30):
+def run_gear_then_trap(folder, name, body, minutes=30, netlist=None):
     """Run a whole-circuit body with gear, and once more with the trapezoidal rule if ngspice
     stops it on 'timestep too small' (a NaN at -40 C, see the design notes)."""
     try:
-        return run(folder, name, body, minutes)
+        return run(folder, name, body, minutes, netlist=netlist)
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -120,11 +120,17 @@ def run_gear_then_trap(folder, name, body, minutes=30):
     note(f"{name}: gear stopped before the end ({name}.gear.log); "
          "running again with the trapezoidal rule")
     (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
-    return run(folder, name, with_trap(body), minutes)
+    return run(folder, name, with_trap(body), minutes, netlist=netlist)
+
+
+def all_values(log):
+    """Return every figure printed as 'name = number' in a log, in the order printed."""
+    return values(log, [])
 
 
 def values(log, names):
-    """Return the figures printed as 'name = number' in a log; each named one must be there."""
+    """Return the figures printed as 'name = number' in a log; each named one must be there,
+    and with no names, every figure found."""
     found = {}
     for line in log.splitlines():
         match = _VALUE.match(line)
@@ -141,4 +147,4 @@ def values(log, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"no figure for {', '.join(missing)} in the log")
-    return {name: found[name] for name in names}
+    return {name: found[name] for name in names} if names else found
