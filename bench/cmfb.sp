@@ -13,6 +13,7 @@ athlix cmfb common-mode loop gains
 .include ../netlist/athlix_int2.spice
 .include ../netlist/athlix_cmp.spice
 .include ../netlist/athlix_dac.spice
+.include ../netlist/athlix_gain.spice
 .include ../netlist/athlix_bias.spice
 .param vdd=3.3
 
@@ -20,7 +21,6 @@ athlix cmfb common-mode loop gains
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
-vpre pre 0 0
 vpreb preb 0 {vdd}
 vclk clk 0 0
 vq q 0 {vdd/2}
@@ -28,7 +28,10 @@ vqb qb 0 {vdd/2}
 iref0 rr 0 5u
 xr0 rr rr vdd vdd sg13_hv_pmos w=20u l=5u
 xr1 iref rr vdd vdd sg13_hv_pmos w=20u l=5u
-xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 
 * inputs at 2.1 V through 1 kOhm per side
 vcmi cmi 0 2.1
@@ -57,7 +60,8 @@ vbrk2 ya yb dc 0 ac 0
 ibrk2 0 ya dc 0 ac 0
 
 * real loads: DAC on both integrators, comparator on the second
-xdac q qb vbn vbnc v1p v1n v2p v2n en vdd 0 athlix_dac
+xgain vbn vbp en vbd vdd 0 athlix_gain
+xdac q qb vbd vbnc v1p v1n v2p v2n en vdd 0 athlix_dac
 xcmp v2p v2n clk en cq cqb vdd 0 athlix_cmp
 
 .control

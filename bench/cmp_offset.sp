@@ -19,8 +19,14 @@ ven ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 xdclk clks clk vdd 0 drv
 xden ens en vdd 0 drv
 
+xcmp inp inn clk en q qb vdd 0 athlix_cmp
+cq q 0 15f
+cqb qb 0 15f
+
 * second integrator's outputs: 38 MOhm differential (gain2/gm2), C2 of 10 pF across in two
 * anti-parallel halves, and 0.5 pF common-mode capacitance and 10 fF of wire to ground each
+* Keep the load below the comparator. Its capacitors draw their mismatch in deck order, and placed
+* above it they would change every sample of the comparator's own draw.
 vinp srcp 0 1.65
 vinn srcn 0 1.65
 rsp srcp inp 19meg
@@ -31,10 +37,6 @@ xccp inp 0 cap_cmim w=18u l=18u
 xccn inn 0 cap_cmim w=18u l=18u
 cwp inp 0 10f
 cwn inn 0 10f
-
-xcmp inp inn clk en q qb vdd 0 athlix_cmp
-cq q 0 15f
-cqb qb 0 15f
 
 .control
 option method=gear reltol=1e-4

@@ -9,7 +9,7 @@ athlix gain cell tail currents
 .include ../netlist/athlix_gain.spice
 .param vdd=3.3
 
-* supply and enable; the cell has its own supply meter
+* supply and enable, with a meter on the cell's supply
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vsup vdd vddg 0

@@ -28,6 +28,9 @@ esn sn cmi d 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
 

@@ -27,6 +27,9 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * bias lines, common-mode loop and core
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xcmfb outp outn vcm cmc vbn en vdd 0 athlix_gm_cmfb
 xdut inp inn outp outn cmc vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_gm_core

@@ -10,6 +10,7 @@ athlix supply current
 .include ../netlist/athlix_int2.spice
 .include ../netlist/athlix_cmp.spice
 .include ../netlist/athlix_dac.spice
+.include ../netlist/athlix_gain.spice
 .include ../netlist/athlix_lsdn.spice
 .include ../netlist/athlix_bias.spice
 .include ../netlist/athlix_dsm.spice

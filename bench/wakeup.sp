@@ -10,6 +10,7 @@ athlix wakeup from enable
 .include ../netlist/athlix_int2.spice
 .include ../netlist/athlix_cmp.spice
 .include ../netlist/athlix_dac.spice
+.include ../netlist/athlix_gain.spice
 .include ../netlist/athlix_lsdn.spice
 .include ../netlist/athlix_bias.spice
 .include ../netlist/athlix_dsm.spice
@@ -60,10 +61,10 @@ option method=gear reltol=1e-4 trtol=20
 * Take the power-down operating point by a 2 us transient of 1 ns steps from zero, skipping Newton,
 * gmin and source stepping, which stop on a NaN from the kit's resistor model at -40 C
 optran 0 0 0 1n 2u 0
-save v(xa.vbn) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
+save v(xa.vbn) v(xa.vbd) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
 + v(xa.v1p) v(xa.v1n) v(xa.v2p) v(xa.v2n) v(xa.xint1.cmc)
 + v(xa.xint1.xcore.g1a) v(xa.xint1.xcore.g2a) v(xa.xint1.xcore.g1b) v(xa.xint1.xcore.g2b)
-+ v(xb.vbn) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
++ v(xb.vbn) v(xb.vbd) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
 + v(xb.v1p) v(xb.v1n) v(xb.v2p) v(xb.v2n) v(xb.xint1.cmc)
 + v(xb.xint1.xcore.g1a) v(xb.xint1.xcore.g2a) v(xb.xint1.xcore.g1b) v(xb.xint1.xcore.g2b)
 tran 5n 41.4u 0 10n
@@ -80,10 +81,10 @@ let cmcb = v(xb.xint1.cmc)
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(xa.vbn) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
+wrdata wakeup.dat v(xa.vbn) v(xa.vbd) v(xa.vbnc) v(xa.vbp) v(xa.vbpc) v(xa.vcm) v(xa.vsqa) v(xa.vsqb)
 + cm1a cm2a cmca
 + v(xa.xint1.xcore.g1a) v(xa.xint1.xcore.g2a) v(xa.xint1.xcore.g1b) v(xa.xint1.xcore.g2b)
-+ v(xb.vbn) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
++ v(xb.vbn) v(xb.vbd) v(xb.vbnc) v(xb.vbp) v(xb.vbpc) v(xb.vcm) v(xb.vsqa) v(xb.vsqb)
 + cm1b cm2b cmcb
 + v(xb.xint1.xcore.g1a) v(xb.xint1.xcore.g2a) v(xb.xint1.xcore.g1b) v(xb.xint1.xcore.g2b)
 shell cp wakeup.dat wakeup2.dat

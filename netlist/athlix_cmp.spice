@@ -122,6 +122,12 @@ xspmpd spm en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xsnmpd snm en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xbm1pd bm1 en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
+* The nodes between a static gate and the clock's float whenever the clock stops on the side that
+* cuts them off, so they go to vss, which the clock side reaches anyway when it conducts
+xmsmpd msm enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgmpd gm enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xssmpd ssm enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+
 * wire loads
 cwxp xp vss 2f
 cwxn xn vss 2f

@@ -5,7 +5,7 @@ import pytest
 from athlix import corners, model
 
 LEAVES = ["athlix_gm_core", "athlix_gm_cmfb", "athlix_int2", "athlix_cmp", "athlix_lsdn",
-          "athlix_dac", "athlix_bias"]
+          "athlix_dac", "athlix_bias", "athlix_gain"]
 
 
 @pytest.fixture

@@ -1,8 +1,9 @@
 athlix first integrator input noise
 * .noise of athlix_int1 with its bias, referred to the differential input and integrated over
 * 10 Hz to 4 kHz. An estimate: the clocked loop's own noise is not in it.
-* The outputs are held at vcm and their current is sensed, because an open integrator runs to a
-* rail on its own offset at ff_hot and its input-referred noise then means nothing.
+* Only the differential output is held, and its current sensed, because an open integrator runs
+* to a rail on its own offset at ff_hot and its input-referred noise then means nothing; the
+* integrator's own common-mode loop sets the common mode.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -27,17 +28,20 @@ esn sn cmi d 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
-ecm cmx 0 vcm 0 1
-vop outp cmx 0
-von outn cmx 0
-hop sensep 0 vop 0.5
-hon sensen 0 von 0.5
+vod outp outn 0
+hsense sense 0 vod 1
 
 .control
 set num_threads=1
-noise v(sensep,sensen) vin dec 20 10 4k
+op
+let cmc_v = v(xint1.cmc)
+print cmc_v
+noise v(sense) vin dec 20 10 4k
 setplot noise2
 let noise_uv = inoise_total*1e6
 print noise_uv

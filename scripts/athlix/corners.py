@@ -9,7 +9,7 @@ from athlix import MeasureError
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "athlix.limits.toml"
 NETLISTS = ["athlix_gm_core", "athlix_gm_cmfb", "athlix_int1", "athlix_int2", "athlix_cmp",
-            "athlix_dac", "athlix_lsdn", "athlix_bias", "athlix_dsm"]
+            "athlix_dac", "athlix_lsdn", "athlix_bias", "athlix_gain", "athlix_dsm"]
 
 
 def corners():

@@ -189,9 +189,12 @@ print v1_high
     swing2 = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vpre pre 0 0
 iiref vdd iref dc 5u
-xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+ciref iref 0 1p
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 vin d 0 0
 esp inp vcm d 0 0.5
 esn inn vcm d 0 -0.5

@@ -21,6 +21,7 @@ JOBS = int(os.environ.get("ATHLIX_JOBS", "3"))
 # vdd, switched by the driven enable, with 1 pF on each of its nodes
 REFERENCE = """
 iiref vdd iref dc 5u
+ciref iref 0 1p
 """
 SWITCHED_REFERENCE = f"""
 iref0 rr 0 pwl(0 0 {T_EN} 0 {T_EN + EDGE} 5u)
@@ -52,7 +53,8 @@ def int1_probe(folder, name, body):
 
 
 def int1_block(folder, input_offset=0.0):
-    """gm1 and DC gain with the differential output held at zero and the DAC on it, and C1.
+    """gm1 and DC gain with the differential output held at zero and the DAC on it (fed from
+    the gain cell as in athlix_dsm), and C1.
 
     Only the difference of the outputs is held (vod), so the integrator's own common-mode loop
     sets the common mode and cmc; each run checks that state.
@@ -60,7 +62,8 @@ def int1_block(folder, input_offset=0.0):
     body = plant_input_offset(INT1_WITH_INPUT, input_offset) + f"""
 vq q 0 {{vdd}}
 vqb qb 0 0
-xdac q qb vbn vbnc outp outn o2p o2n en vdd 0 athlix_dac
+xgain vbn vbp en vbd vdd 0 athlix_gain
+xdac q qb vbd vbnc outp outn o2p o2n en vdd 0 athlix_dac
 ecm cmx 0 vcm 0 1
 vo2p o2p cmx 0
 vo2n o2n cmx 0
@@ -91,6 +94,9 @@ ven en 0 {{vdd}}
 {REFERENCE}
 vcmi inp 0 2.1
 vcmj inn 0 2.1
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint1 inp inn outp outn vcm vbn vbnc vbp vbpc vsqa vsqb pre en vdd 0 athlix_int1
 vod outp outn dc 0 ac 1
@@ -115,16 +121,19 @@ def int2_block(folder):
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vpre pre 0 0
 {REFERENCE}
-xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 vin d 0 0
 esp inp vcm d 0 0.5
 esn inn vcm d 0 -0.5
 xint2 inp inn outp outn vcm vbn vbnc vbp vbpc pre en vdd 0 athlix_int2
 vq q 0 {{vdd}}
 vqb qb 0 0
-xdac q qb vbn vbnc o1p o1n outp outn en vdd 0 athlix_dac
+xgain vbn vbp en vbd vdd 0 athlix_gain
+xdac q qb vbd vbnc o1p o1n outp outn en vdd 0 athlix_dac
 ecm cmx 0 vcm 0 1
 vo1p o1p cmx 0
 vo1n o1n cmx 0
@@ -145,9 +154,11 @@ print gout2
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vpre pre 0 0
 {REFERENCE}
-xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pref vdd 0 athlix_bias
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
+xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 xint2 vcm vcm outp outn vcm vbn vbnc vbp vbpc pre en vdd 0 athlix_int2
 vod outp outn dc 0 ac 1
 .control
@@ -170,10 +181,14 @@ def dac_block(folder):
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {REFERENCE}
+* pre held low, as after the wake-up pulse: a plain operating point can otherwise settle
+* with pre half on and the bias lines off (seen at ff_hot)
+vpre pre 0 0
 xbias iref en vbn vbnc vbp vbpc vsqa vsqb vcm pre vdd 0 athlix_bias
 vq q 0 {{{level}*vdd}}
 vqb qb 0 {{{1 - level}*vdd}}
-xdac q qb vbn vbnc op1 on1 op2 on2 en vdd 0 athlix_dac
+xgain vbn vbp en vbd vdd 0 athlix_gain
+xdac q qb vbd vbnc op1 on1 op2 on2 en vdd 0 athlix_dac
 ecm cmx 0 vcm 0 1
 vop1 op1 cmx 0
 von1 on1 cmx 0
