@@ -11,7 +11,7 @@ GDS := build/gds/athlix_gm_core.gds
 export PYTHONPATH := $(CURDIR)/scripts
 
 .PHONY: setup test layout extract layout-rules layout-plot typical sim signoff pending sweep-hd3 noise \
-	headroom transfer crossings records flow flow-figures sndr-level sndr-mismatch long-run wakeup-record plots
+	headroom transfer crossings gain-options records flow flow-figures sndr-level sndr-mismatch long-run wakeup-record plots
 
 # Python packages for the measurements, tests and plots
 setup:
@@ -82,6 +82,10 @@ transfer: setup
 crossings: setup extract
 	$(PYTHON) scripts/record_crossings.py
 
+# Conversion gain over temperature for the constant-gm core bias and the tracking DAC bias
+gain-options: setup
+	$(PYTHON) scripts/record_gain_options.py
+
 # The model at the worst corner against input level, and its output spectrum
 sndr-level: setup extract
 	$(PYTHON) scripts/record_sndr_level.py
@@ -102,5 +106,5 @@ wakeup-record: setup extract
 plots: setup
 	$(PYTHON) scripts/plot_datasheet.py
 
-records: sweep-hd3 noise headroom transfer crossings layout-rules sndr-level sndr-mismatch long-run \
+records: sweep-hd3 noise headroom transfer crossings gain-options layout-rules sndr-level sndr-mismatch long-run \
 	wakeup-record

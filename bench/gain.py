@@ -67,6 +67,11 @@ op
 SWEEPS = [("up", "27 125 24.5", {"p27": 0, "p125": 4}), ("down", "27 -40 -16.75", {"m40": 4})]
 
 
+# Small-signal steps, and the chord to full scale that a DC reading of a rail sees
+STEPS = [("minus", -0.01), ("plus", 0.01)]
+CHORDS = [("full_minus", -0.4), ("full_plus", 0.4)]
+
+
 def sweeps():
     """Return the control lines that print the differential output current of every state:
     reference, DAC state, input step and temperature."""
@@ -75,7 +80,8 @@ def sweeps():
         lines += [f"alter vbg dc={bandgap}", f"alter ifix dc={fixed}"]
         for state, select in (("high", 1), ("low", 0)):
             lines.append(f"alter vsel dc={select}")
-            for step, vin in (("minus", -0.01), ("plus", 0.01)):
+            steps = STEPS + (CHORDS if reference == "bandgap" and state == "high" else [])
+            for step, vin in steps:
                 lines.append(f"alter vin dc={vin}")
                 for direction, sweep, points in SWEEPS:
                     lines += [f"dc temp {sweep}", "let current = i(vod)"]
@@ -90,20 +96,26 @@ def gains(values, reference):
     result = {}
     for label in TEMPERATURES:
         def current(state, step):
-            return values[f"i_{reference}_{state}_{step}_{label}"]
+            name = f"i_{reference}_{state}_{step}_{label}"
+            if name not in values:
+                raise MeasureError(f"no current {name}")
+            return values[name]
         gm1 = (current("high", "plus") - current("high", "minus")) / 0.02
         id1 = ((current("low", "minus") + current("low", "plus"))
                - (current("high", "minus") + current("high", "plus"))) / 4
         if not (gm1 > 0 and id1 > 0):
             raise MeasureError(f"{reference} reference at {label}: gm1 {gm1:g} S, Id1 {id1:g} A")
         result[label] = {"gm1": gm1, "id1": id1, "g": gm1 * FULL_SCALE / id1}
+        if f"i_{reference}_high_full_plus_{label}" in values:
+            chord = (current("high", "full_plus") - current("high", "full_minus")) / 0.8
+            result[label]["g_full"] = chord * FULL_SCALE / id1
     return result
 
 
-def drift_pct(result):
+def drift_pct(result, key="g"):
     """Return the largest |g(T)/g(27 C) - 1| in percent."""
-    reference = result["p27"]["g"]
-    return max(abs(point["g"] / reference - 1) for point in result.values()) * 100
+    reference = result["p27"][key]
+    return max(abs(point[key] / reference - 1) for point in result.values()) * 100
 
 
 def measure(argv):
@@ -112,6 +124,7 @@ def measure(argv):
     probes, printed = headroom.probes(netlist, "xint1.xcore", "xint1.cmc")
     names = [f"i_{reference}_{state}_{step}_{label}" for reference in ("bandgap", "fixed")
              for state in ("high", "low") for step in ("minus", "plus") for label in TEMPERATURES]
+    names += [f"i_bandgap_high_{step}_{label}" for step, _ in CHORDS for label in TEMPERATURES]
 
     # One deck: the state at the corner's temperature, then the temperature runs
     note("gain runs")
@@ -126,7 +139,16 @@ def measure(argv):
             figure(f"gm1{suffix}_us_{label}", point["gm1"] * 1e6)
             figure(f"id1{suffix}_ua_{label}", point["id1"] * 1e6)
             figure(f"g{suffix}_{label}", point["g"])
-        figure(f"gain_drift{suffix}_pct", drift_pct(result))
+        if reference == "bandgap":
+            # The row takes the worse of the small-signal gain and the chord to full scale
+            for label, point in result.items():
+                figure(f"g_full_{label}", point["g_full"])
+            small, chord = drift_pct(result), drift_pct(result, "g_full")
+            figure("gain_drift_small_pct", small)
+            figure("gain_drift_full_pct", chord)
+            figure("gain_drift_pct", max(small, chord))
+        else:
+            figure(f"gain_drift{suffix}_pct", drift_pct(result))
         figure(f"gain_spread{suffix}_pct", abs(result["p27"]["g"] / G_TYPICAL - 1) * 100)
     figure("cmc_v", state["cmc_v"])
     figure("least_margin_v", state["least_margin_v"])

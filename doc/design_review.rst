@@ -295,11 +295,10 @@ on wording of the plan that the benches do not share; the table says so.
        clock starts 20 periods after the wake-up, an unbounded loop takes 883 cycles to recover
        (normalised loop), so words 4 to 7 would be wrong with data_ready high.
      - moderate
-     - No clamp was added, because the transistors' behaviour in that order was not simulated
-       either. The datasheet asks for the clock to run when en rises. At the specification's
-       inputs the swings stay small, because the gain is 0.30 to 0.60 (V2 within 0.26 V at
-       -6 dBFS, model, tt).
-     - Datasheet, integration notes; row ``function_swing`` on the transistors.
+     - At first none. The model now clips its transfer and its integrators at the
+       transistors' limits from block runs (R11 below). The datasheet still asks for the clock
+       to run when en rises.
+     - Datasheet, integration notes; rows ``function_swing`` and ``overrange_model``.
    * - M2
      - Input noise not taken per corner; a current-sensed .noise used as a voltage; the flicker
        sources start at zero and reach only 55% of their variance (1 Hz pole) in a record.
@@ -342,3 +341,161 @@ on wording of the plan that the benches do not share; the table says so.
      - Kept: ``data`` falls with ``data_ready``. The datasheet tells the chip to finish its
        read before it drops en.
      - Datasheet, integration notes.
+
+Review of the delivered modulator
+---------------------------------
+
+The delivered tree was reviewed on a clean clone, from its netlists, benches, model and records
+and from block runs at conditions the benches do not use. Every locked row held; the findings
+below are about what the rows did not see. Figures named "sim" come from ``signoff sim`` runs of
+one bench at one corner on the tree that carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R9
+     - The model takes GM1 (vin + OFFSET) and decides sign(V2 + CMP_OFFSET), but the block
+       runs handed it the input that nulls the output and the comparator's trip point, both of
+       the opposite sign. A sample with 52 mV of offset read 13 %FS apart at 0 V. The harmonic
+       block's DC sweep also took its first point at the tone source's value, so its gm1 was
+       half and the offset twice the true one.
+     - serious
+     - OFFSET is the output current at zero input over gm1, CMP_OFFSET the negative of the
+       trip point. The tone now has its own source beside the swept one.
+     - ``tests/test_model_offsets.py``: 20 mV in series with inp reads OFFSET = +20.0 mV, 10 mV
+       in series with the comparator's inp reads CMP_OFFSET = +10.06 mV (tt, schematic). Own
+       row ``agreement_offsets``: both sources in the whole circuit and the block runs alike,
+       0.022 %FS at tt (sim, schematic of every block but the extracted core).
+   * - R10
+     - Every first-integrator block run held both outputs at vcm with ideal sources, so cmc had
+       no error to act on and rested at 0.39 V at tt (0.23 to 2.89 V over 30 samples) with
+       the trimmed sinks off.
+     - serious
+     - Only the differential output is held (a 0 V source between the outputs, whose current
+       is the differential output current). The circuit's own loop sets the common mode. Each
+       such run prints cmc and the saturation margins of the core's sinks and cascodes (found
+       by their nets, so the schematic and the extraction read alike) and fails when cmc leaves
+       0.6 to 2.0 V or a margin falls under 50 mV. The bias block's pre is held low in these DC
+       runs: a plain operating point otherwise settled at ff_hot with pre half on and the bias
+       lines off.
+     - ``bench/held.py`` (hd3 in both configurations), the model's block runs in
+       ``scripts/athlix/model.py`` and ``modulator.py``, ``bench/gain.py``, ``make noise``,
+       ``make headroom``; ``tests/test_held.py``. At tt cmc reads 1.10 to 1.14 V over the 30
+       samples of the hd3 bench; their worst HD3 is -79.7 dBc and HD2 -61.6 dBc, the offset
+       sigma 34.0 mV (sim, extracted core). ``make sndr-mismatch`` and the error budget were
+       redone from the closed loop.
+   * - R11
+     - The model's transfer is a cubic without a clip and V1, V2 are unbounded, so after 2.0 V
+       the model stayed at +1 about 100 cycles longer than the transistors.
+     - serious
+     - The model clips GM1's current at ICLIP1 and limits V1 and V2 at V1_LIMIT and V2_LIMIT,
+       each from a DC block run at the same corner (1.70 uA, 1.20 V and 2.71 V at tt).
+     - Own row ``overrange_model``: the running counts of ones of model and transistors on the
+       over-range schedule differ by at most 3 decisions at tt, both signs (sim); the limit is
+       8. ``tests/test_model.py`` shows the unlimited model still stuck after the return.
+   * - R12
+     - g = gm1 0.4 V / Id1 fell from 0.60 at ss_cold to 0.30 at ff_hot, because gm1 follows
+       the carriers' mobility and Id1 was a plain copy of iref.
+     - serious
+     - The DAC's tails take their gate line from ``athlix_gain``, whose current follows
+       sqrt(Kp Kn) (iref R)^2, so g becomes a ratio of rppd resistors when iref comes from a
+       bandgap over an rppd. The choice against a constant-gm bias of the core is in the design
+       notes, with ``make gain-options``.
+     - Own rows ``gain_drift`` (every corner and 30 samples at tt), ``gain_spread``; fault
+       ``gain_chain_resistor_short``.
+   * - R12a
+     - The comparator-offset bench loaded the comparator with 5 pF, where the second
+       integrator presents 10 pF and 0.5 pF a side.
+     - minor
+     - The bench's load is the second integrator's: C2 as two anti-parallel cmim halves, its
+       common-mode capacitors and wire loads, 38 MOhm differential.
+     - Row ``cmp_offset``: sigma 7.38 mV, worst -16.2 mV (sim, 30 samples).
+   * - R12b
+     - The comparator's stack nodes mbm, sqm, spm, snm, bm1 and bm2 float in power-down, and
+       msm, gm and ssm whenever the clock stops on the side that cuts them off.
+     - minor
+     - Each is held by a minimum device to the rail that its other side reaches, so no path
+       from vdd to vss opens with the clock running, stopped high or stopped low.
+     - Row ``pd_current`` (0.044 uA at ff_hot, sim before the last three pulls).
+   * - R12c
+     - The over-range bench read 16-cycle raw densities, whose one-bit step is 14 %FS against
+       the 1 %FS limit, and skipped the overload onsets (0.63 V at ss_cold, 0.82 V at tt).
+     - minor
+     - The levels are 0.6, 0.63, 0.82, 1.0 and 2.0 V. Each reading is the charge-balanced
+       density over 32 cycles, held within +-1, which resolves a long reading to well under
+       1 %FS; the raw density is printed beside it. A window in which one bit is under 1 %FS
+       would need 222 cycles a level at g = 0.45 and about five times the CI time of the bench,
+       so it was not taken.
+     - Row ``overrange_foldback``; ``tests/test_overrange.py`` (0.6 and 0.63 V resolved within
+       0.2 %FS on an ideal loop).
+   * - R12d
+     - The datasheet gave 3 ns for dout, the decimator guide 30 ns, and no bench measured it.
+     - minor
+     - The function bench measures the longest delay from a rising clk edge to the change of
+       dout at the 1.2 V pin.
+     - Own row ``dout_delay`` (at most 30 ns, every corner); ``tests/test_density.py``.
+   * - R12e
+     - The bias block's vcm divider comment (660 kOhm, 2.5 uA) does not compute, and the HD3
+       sweep records' headers named points other than the delivered one.
+     - minor
+     - The comment gives the two 356 kOhm halves and 4.6 uA at 3.3 V (operating point at tt).
+       The records' headers were corrected by hand and say so.
+     - ``netlist/athlix_bias.spice``; ``doc/records/hd3_sweep*.csv``.
+
+Review of the gain cell
+-----------------------
+
+The changed plan for the gain over temperature (the gain cell, its rows and the rejected
+constant-gm bias) was reviewed by a reviewer who had only the specification and that plan, by
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken, or the reason for none
+     - Covered by
+   * - G1
+     - With a fixed 5 uA, g goes as 1/R of the rppd: 0.418 at wcs and 0.511 at bcs, outside the
+       5% spread, and further at the passives-against-transistors crossings.
+     - serious
+     - The rows take iref as 1.2 V over a kit rppd at the bench's corner, as the chip makes it,
+       and say so; the gain bench prints every figure with the fixed 5 uA beside them
+       (``gain_spread_fixed_pct`` 7.3% at ss_cold and 12.3% at ff_hot, sim). The datasheet
+       states which iref its gain figures assume. The crossings record runs the gain bench too.
+     - Rows ``gain_drift``, ``gain_spread``; ``make crossings``.
+   * - G2
+     - gm1 from +-10 mV alone misses a cubic residue that moves the chord gain to full scale.
+     - minor
+     - The bench also takes the chord over +-0.4 V at each temperature, and the row takes the
+       worse drift of the two.
+     - ``gain_drift_full_pct``; ``tests/test_gain_bench.py`` (a cubic that only the chord sees).
+   * - G3
+     - Id1 and Id2 now span about 1.4 to 3.4 uA of common-mode sink over the corners, so V1
+       grows at -40 C and the common-mode loops see other currents than before.
+     - minor
+     - None beyond the rows: the cmfb bench feeds the DAC from the gain cell, the function
+       bench measures Id2 and the swings against the ideal loop, and the crossings include ff at
+       -40 C.
+     - Rows ``cmfb1_pm``, ``cmfb2_pm``, ``function_swing``, ``wakeup_ff_cold``.
+   * - G4
+     - vbd follows vbn's error doubled, so it settles later than vbn.
+     - minor
+     - vbd is one of the wake-up bench's bias nodes.
+     - Row ``wakeup`` at every corner.
+   * - G5
+     - The DAC tail noise that matters is near fs/2, where D folds it into the band, not the
+       in-band figure.
+     - minor
+     - The error budget carries the DAC's noise as an estimate from .noise of the gain cell's
+       bench; the model does not carry it.
+     - ``doc/error_budget.rst``.

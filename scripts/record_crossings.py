@@ -25,12 +25,13 @@ BENCHES = {
     "cmp_offset": "athlix_cmp",
     "supply": "athlix_bias, athlix_dac, athlix_lsdn, power-down of every block",
     "wakeup": "athlix_bias start-up, pre, both integrators' common mode",
+    "gain": "athlix_gain, conversion gain over temperature",
 }
 
 # Runs at each crossing: the comparator's row is over mismatch samples alone, and signoff sim
 # gives every bench of a run the samples asked for, so it runs apart
 PARTS = [
-    ("nominal", ["hd3", "cmfb", "supply", "wakeup"], 0),
+    ("nominal", ["hd3", "cmfb", "supply", "wakeup", "gain"], 0),
     ("mismatch", ["cmp_offset"], SAMPLES),
 ]
 

@@ -19,21 +19,25 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(name):
-    """Return model, temperature and supply lines for a corner, as signoff writes them."""
+def header(name, seed=None):
+    """Return model, temperature and supply lines for a corner, as signoff writes them; with a
+    seed, the kit's mismatch models drawn with that seed."""
     table = corners()
     if name not in table:
         raise MeasureError(f"no corner {name}; the corners are {', '.join(table)}")
     corner = table[name]
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = corner["process"]
-    lines = [f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-             f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-             f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
-             f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+    mismatch = "" if seed is None else "_mismatch"
+    lines = [f".lib {models / 'cornerMOShv.lib'} mos_{process}{mismatch}",
+             f".lib {models / 'cornerMOSlv.lib'} mos_{process}{mismatch}",
+             f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}{mismatch}",
+             f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}{mismatch}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 

@@ -107,20 +107,38 @@ def with_trap(body):
     return _GEAR.sub("method=trap", body)
 
 
-def run_gear_then_trap(folder, name, body, minutes=30, netlist=None):
-    """Run a whole-circuit body with gear, and once more with the trapezoidal rule if ngspice
-    stops it on 'timestep too small' (a NaN at -40 C, see the design notes)."""
-    try:
-        return run(folder, name, body, minutes, netlist=netlist)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
+_TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.M | re.I)
 
-    # Keep the first run's message in its own log; every figure comes from the second run
-    note(f"{name}: gear stopped before the end ({name}.gear.log); "
-         "running again with the trapezoidal rule")
-    (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.gear.log")
-    return run(folder, name, with_trap(body), minutes, netlist=netlist)
+
+def with_half_step(body):
+    """Return the body with the maximum time step of its one tran line halved."""
+    found = _TRAN.findall(body)
+    if len(found) != 1:
+        raise MeasureError(f"the deck has {len(found)} tran lines with a maximum step, not one")
+    step = found[0][1]
+    value = float(re.sub(r"([0-9.eE+-]+)([a-zA-Z]*)", lambda match: str(
+        float(match[1]) * {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match[2].lower()]), step))
+    return _TRAN.sub(lambda match: f"{match[1]}{value / 2:.6g}{match[3]}", body)
+
+
+def run_gear_then_trap(folder, name, body, minutes=30, netlist=None):
+    """Run a whole-circuit body with gear, and if ngspice stops it on 'timestep too small' (a
+    NaN at a sharp clock or pre edge, see the design notes) once more with the trapezoidal rule,
+    then once with gear at half the maximum step."""
+    attempts = [("gear", body), ("the trapezoidal rule", with_trap(body)),
+                ("gear at half the maximum step", with_half_step(body))]
+    for index, (method, text) in enumerate(attempts):
+        try:
+            return run(folder, name, text, minutes, netlist=netlist)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
+                raise
+
+        # Keep each stopped run's log; every figure comes from the run that finished
+        kept = f"{name}.{['gear', 'trap'][index]}.log"
+        note(f"{name}: {method} stopped before the end ({kept}); running again with "
+             f"{attempts[index + 1][0]}")
+        (Path(folder) / f"{name}.log").rename(Path(folder) / kept)
 
 
 def all_values(log):
