@@ -23,7 +23,7 @@ xcmp inp inn clk en q qb vdd 0 athlix_cmp
 cq q 0 15f
 cqb qb 0 15f
 
-* second integrator's outputs: 38 MOhm differential (gain2/gm2), C2 of 10 pF across in two
+* second integrator's outputs: 38 MOhm differential (gain2/gm2), C2 of 15 pF across in two
 * anti-parallel halves, and 0.5 pF common-mode capacitance and 10 fF of wire to ground each
 * Keep the load below the comparator. Its capacitors draw their mismatch in deck order, and placed
 * above it they would change every sample of the comparator's own draw.
@@ -31,8 +31,8 @@ vinp srcp 0 1.65
 vinn srcn 0 1.65
 rsp srcp inp 19meg
 rsn srcn inn 19meg
-xc2a inp inn cap_cmim w=57.7u l=57.7u
-xc2b inn inp cap_cmim w=57.7u l=57.7u
+xc2a inp inn cap_cmim w=70.7u l=70.7u
+xc2b inn inp cap_cmim w=70.7u l=70.7u
 xccp inp 0 cap_cmim w=18u l=18u
 xccn inn 0 cap_cmim w=18u l=18u
 cwp inp 0 10f

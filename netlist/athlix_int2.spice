@@ -57,11 +57,12 @@ xlcn cpn y vdd vdd sg13_hv_pmos w=3.5u l=2u
 xkp outp vbpc cpp vdd sg13_hv_pmos w=20u l=2u
 xkn outn vbpc cpn vdd sg13_hv_pmos w=20u l=2u
 
-* C2 = 10 pF in two anti-parallel halves, so each output sees half of each plate. The loop
-* ignores V2's scale, so the larger C2 halves V2's swing, which kept the common-mode sense pairs
-* from holding the common mode within 10 mV at ff, 3.6 V, -40 C
-xc2a outp outn cap_cmim w=57.7u l=57.7u
-xc2b outn outp cap_cmim w=57.7u l=57.7u
+* C2 = 15 pF in two anti-parallel halves, so each output sees half of each plate. The loop
+* ignores V2's scale, so a larger C2 shrinks V2's swing, which kept the common-mode sense pairs
+* from holding the common mode within 10 mV at ff, -40 C: at 5 pF at 3.6 V, and at 10 pF with
+* the wcs passives, where the fixed 5 uA reference makes the tracking DAC current 1.6 times typical
+xc2a outp outn cap_cmim w=70.7u l=70.7u
+xc2b outn outp cap_cmim w=70.7u l=70.7u
 
 * common-mode capacitance, 0.5 pF a side, so that the comparator's kickback and the DAC's
 * switching charge move the common mode less between two corrections

@@ -8,6 +8,10 @@ disabled. The loop is a cascade of two gm-C integrators with 1-bit NRZ feedback 
 first transconductor is a square-root linearised core after Popa (CMOS transconductor with
 extended linearity range, sections 2 and 3).
 
+The DAC's currents come from a gain cell that follows the transconductor's gm1 over temperature,
+so the conversion gain holds from -40 to 125 C when iref comes from a bandgap over an on-chip
+resistor.
+
 This tree holds the transistor netlists, the drawn transconductor core (a klayout.db script),
 the real-number model of the modulator (`model/athlix_dsm_model.sv`), the sinc3 decimator
 (`rtl/athlix_sinc3.sv`) with its OpenROAD flow (`flow/`), their benches and two sign-off
@@ -33,11 +37,12 @@ core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datashe
 | athlix_gm_core | netlist/athlix_gm_core.spice, layout/athlix_gm_core.py | two equal NMOS pairs into square-root circuits, half B swapped, gm set by unequal shifts; output sinks |
 | athlix_gm_cmfb | netlist/athlix_gm_cmfb.spice | first integrator's common-mode sense and cmc drive |
 | athlix_int1 | netlist/athlix_int1.spice | gm_core, gm_cmfb and C1 = 12 pF floating |
-| athlix_int2 | netlist/athlix_int2.spice | degenerated pair, C2 = 10 pF, own common-mode loop |
+| athlix_int2 | netlist/athlix_int2.spice | degenerated pair, C2 = 15 pF, own common-mode loop |
 | athlix_cmp | netlist/athlix_cmp.spice | StrongARM and SR latch, clock gated by en |
-| athlix_dac | netlist/athlix_dac.spice | 2.4 uA and 3.0 uA cascoded tails steered by q, tail nodes held low in power-down |
+| athlix_dac | netlist/athlix_dac.spice | 2.4 uA and 3.0 uA cascoded tails (typical) on vbd, steered by q, tail nodes held low in power-down |
 | athlix_lsdn | netlist/athlix_lsdn.spice | thick-oxide inverter pair on vddl |
 | athlix_bias | netlist/athlix_bias.spice | bias lines from iref, vcm, pre pulse, replica levels |
+| athlix_gain | netlist/athlix_gain.spice | DAC tail bias vbd from two square-law halves, following gm1 over temperature |
 | athlix_dsm | netlist/athlix_dsm.spice | the whole modulator |
 | athlix_dsm_model | model/athlix_dsm_model.sv | real-number model of athlix_dsm, parameters from block runs |
 | athlix_sinc3 | rtl/athlix_sinc3.sv, flow/ | sinc3 decimate-by-128 filter on sg13g2_stdcell, 22-bit words (`doc/decimator.rst`) |
@@ -49,7 +54,7 @@ core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datashe
 | inp, inn | analog, 2.1 V common mode | full scale 0.8 Vpp differential |
 | clk | 3.3 V, 1.024 MHz | the comparator decides on the rising edge |
 | en | 3.3 V, asynchronous | high converts, low powers down |
-| iref | 5 uA into the pin | from a source fed from vdd and switched with en |
+| iref | 5 uA into the pin | from a source fed from vdd and switched with en; the gain holds when it is a bandgap voltage over an on-chip rppd |
 | dout, clk_l, en_l | 1.2 V | dout settles within 3 ns of the rising clock edge |
 | vdd, vddl, vss | 3.3 V, 1.2 V, ground | |
 | rst_n (athlix_sinc3) | 1.2 V | asynchronous chip reset |
@@ -184,6 +189,7 @@ Other targets:
 | `make noise` | input noise of the first integrator (extracted core) at three corners |
 | `make headroom` | saturation margins at ss_cold and ff_hot |
 | `make transfer` | DC transfer of the transconductor to 2.0 V |
+| `make gain-options` | conversion gain over temperature for a constant-gm core bias and for the gain cell |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make layout-rules` | LU.b and the wide-line spaces measured on the core's GDS |
 | `make layout-plot` | `doc/athlix_gm_core_layout.png` |
