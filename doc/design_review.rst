@@ -347,8 +347,8 @@ Review of the delivered modulator
 
 The delivered tree was reviewed on a clean clone, from its netlists, benches, model and records
 and from block runs at conditions the benches do not use. Every locked row held; the findings
-below are about what the rows did not see. Figures named "sim" come from ``signoff sim`` runs of
-one bench at one corner on the tree that carries the fix.
+below are about what the rows did not see. Figures come from the clean-clone ``.ci/run`` of commit ba98299 (27.1 minutes on 8 cores, 237 tests passed, both configurations SIGNOFF PASS) unless
+they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +371,8 @@ one bench at one corner on the tree that carries the fix.
      - ``tests/test_model_offsets.py``: 20 mV in series with inp reads OFFSET = +20.0 mV, 10 mV
        in series with the comparator's inp reads CMP_OFFSET = +10.06 mV (tt, schematic). Own
        row ``agreement_offsets``: both sources in the whole circuit and the block runs alike,
-       0.022 %FS at tt (sim, schematic of every block but the extracted core).
+       0.041 %FS at tt (model and transistors with the extracted core), with the model's
+       OFFSET read as +20.0 mV and CMP_OFFSET as +10.06 mV.
    * - R10
      - Every first-integrator block run held both outputs at vcm with ideal sources, so cmc had
        no error to act on and rested at 0.39 V at tt (0.23 to 2.89 V over 30 samples) with
@@ -388,17 +389,18 @@ one bench at one corner on the tree that carries the fix.
        ``scripts/athlix/model.py`` and ``modulator.py``, ``bench/gain.py``, ``make noise``,
        ``make headroom``; ``tests/test_held.py``. At tt cmc reads 1.10 to 1.14 V over the 30
        samples of the hd3 bench; their worst HD3 is -79.7 dBc and HD2 -61.6 dBc, the offset
-       sigma 34.0 mV (sim, extracted core). ``make sndr-mismatch`` and the error budget were
-       redone from the closed loop.
+       sigma 34.0 mV (extracted core). ``make noise``, ``make sndr-mismatch`` (worst 57.7 dB,
+       model, f4240e9) and the error budget were redone with the closed loop.
    * - R11
      - The model's transfer is a cubic without a clip and V1, V2 are unbounded, so after 2.0 V
        the model stayed at +1 about 100 cycles longer than the transistors.
      - serious
      - The model clips GM1's current at ICLIP1 and limits V1 and V2 at V1_LIMIT and V2_LIMIT,
-       each from a DC block run at the same corner (1.70 uA, 1.20 V and 2.71 V at tt).
+       each from a DC block run at the same corner (1.70 uA, 1.57 V and 2.71 V at tt).
      - Own row ``overrange_model``: the running counts of ones of model and transistors on the
-       over-range schedule differ by at most 3 decisions at tt, both signs (sim); the limit is
-       8. ``tests/test_model.py`` shows the unlimited model still stuck after the return.
+       over-range schedule differ by at most 7 decisions at tt, both signs; the limit is 8 (6 at
+       ss_cold and 11 at ff_hot, printed, not judged). ``tests/test_model.py`` shows the
+       unlimited model still stuck after the return.
    * - R12
      - g = gm1 0.4 V / Id1 fell from 0.60 at ss_cold to 0.30 at ff_hot, because gm1 follows
        the carriers' mobility and Id1 was a plain copy of iref.
@@ -407,22 +409,24 @@ one bench at one corner on the tree that carries the fix.
        sqrt(Kp Kn) (iref R)^2, so g becomes a ratio of rppd resistors when iref comes from a
        bandgap over an rppd. The choice against a constant-gm bias of the core is in the design
        notes, with ``make gain-options``.
-     - Own rows ``gain_drift`` (every corner and 30 samples at tt), ``gain_spread``; fault
-       ``gain_chain_resistor_short``.
+     - Own rows ``gain_drift``: 0.40, 0.37 and 0.47% at tt, ss_cold and ff_hot, 1.49% in the
+       worst of 30 samples; ``gain_spread``: at most 1.3%. Fault ``gain_chain_resistor_short``
+       (6.3 to 6.5% of drift at every corner).
    * - R12a
      - The comparator-offset bench loaded the comparator with 5 pF, where the second
        integrator presents 10 pF and 0.5 pF a side.
      - minor
      - The bench's load is the second integrator's: C2 as two anti-parallel cmim halves, its
        common-mode capacitors and wire loads, 38 MOhm differential.
-     - Row ``cmp_offset``: sigma 7.38 mV, worst -16.2 mV (sim, 30 samples).
+     - Row ``cmp_offset``: sigma 7.38 mV, worst -16.2 mV (30 samples).
    * - R12b
      - The comparator's stack nodes mbm, sqm, spm, snm, bm1 and bm2 float in power-down, and
        msm, gm and ssm whenever the clock stops on the side that cuts them off.
      - minor
      - Each is held by a minimum device to the rail that its other side reaches, so no path
        from vdd to vss opens with the clock running, stopped high or stopped low.
-     - Row ``pd_current`` (0.044 uA at ff_hot, sim before the last three pulls).
+     - Row ``pd_current`` (0.045 uA at ff_hot, clock running; 0.032 and 0.030 uA stopped high
+       and low).
    * - R12c
      - The over-range bench read 16-cycle raw densities, whose one-bit step is 14 %FS against
        the 1 %FS limit, and skipped the overload onsets (0.63 V at ss_cold, 0.82 V at tt).
@@ -439,7 +443,8 @@ one bench at one corner on the tree that carries the fix.
      - minor
      - The function bench measures the longest delay from a rising clk edge to the change of
        dout at the 1.2 V pin.
-     - Own row ``dout_delay`` (at most 30 ns, every corner); ``tests/test_density.py``.
+     - Own row ``dout_delay``: 2.06, 2.96 and 1.89 ns at tt, ss_cold and ff_hot against 30 ns;
+       ``tests/test_density.py``.
    * - R12e
      - The bias block's vcm divider comment (660 kOhm, 2.5 uA) does not compute, and the HD3
        sweep records' headers named points other than the delivered one.
@@ -470,7 +475,7 @@ hand calculation.
      - serious
      - The rows take iref as 1.2 V over a kit rppd at the bench's corner, as the chip makes it,
        and say so; the gain bench prints every figure with the fixed 5 uA beside them
-       (``gain_spread_fixed_pct`` 7.3% at ss_cold and 12.3% at ff_hot, sim). The datasheet
+       (``gain_spread_fixed_pct`` 7.3% at ss_cold and 12.3% at ff_hot). The datasheet
        states which iref its gain figures assume. The crossings record runs the gain bench too.
      - Rows ``gain_drift``, ``gain_spread``; ``make crossings``.
    * - G2
@@ -483,10 +488,11 @@ hand calculation.
      - Id1 and Id2 now span about 1.4 to 3.4 uA of common-mode sink over the corners, so V1
        grows at -40 C and the common-mode loops see other currents than before.
      - minor
-     - None beyond the rows: the cmfb bench feeds the DAC from the gain cell, the function
-       bench measures Id2 and the swings against the ideal loop, and the crossings include ff at
-       -40 C.
-     - Rows ``cmfb1_pm``, ``cmfb2_pm``, ``function_swing``, ``wakeup_ff_cold``.
+     - The cmfb bench feeds the DAC from the gain cell, the function bench measures Id2 and the
+       swings against the ideal loop, and the crossings include ff at -40 C. There the second
+       integrator's common mode failed to settle with the wcs passives, so C2 went from 10 to
+       15 pF (design notes).
+     - Rows ``cmfb1_pm``, ``cmfb2_pm``, ``function_swing``, ``wakeup_ff_cold``; ``make crossings``.
    * - G4
      - vbd follows vbn's error doubled, so it settles later than vbn.
      - minor

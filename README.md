@@ -62,36 +62,39 @@ core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datashe
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit fcbd207 (21.2 minutes on 8
-cores, 219 tests passed), which ended SIGNOFF PASS for both `signoff/athlix.toml` and
-`signoff/athlix_gm_core.toml`, with every fault caught. Its analog figures equal those of the
-earlier run of f1ee91d, whose netlists are the ones delivered. In the models configuration the
-core is simulated from its extraction and every other block from its schematic; signoff's own
-table calls such a run schematic, after its weakest netlist. The datasheet,
-`doc/datasheet.rst`, gives the same figures. The clean-clone run of 1f61f16, which adds
-ec96099 (the model's tone run, the harmonic measurements' window and the recorded runs' calls of
-signoff sim, each moved into one shared function) and these docs, gave the same figures and
-verdicts in 23.6 minutes.
+The figures below come from the clean-clone `.ci/run` of commit ba98299 (27.1 minutes on 8
+cores, 237 tests passed), which ended SIGNOFF PASS for both `signoff/athlix.toml` and
+`signoff/athlix_gm_core.toml`, with every fault caught. In the models configuration the core is
+simulated from its extraction and every other block from its schematic; signoff's own table
+calls such a run schematic, after its weakest netlist. Every block run of the first integrator
+holds only its differential output, so its own common-mode loop sets cmc. The datasheet,
+`doc/datasheet.rst`, gives the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| wakeup (us) | at most 4 | 2.51 | 3.04 | 3.15 | extracted core | met |
-| wakeup_ff_cold (us, own row, ff, 3.6 V, -40 C) | at most 4 | | | 2.67 | extracted core | met |
-| wakeup_ff_cold_low_supply (us, own row, ff, 3.0 V, -40 C) | at most 4 | | | 2.23 | extracted core | met |
-| pd_current (uA), worst of three clock cases | at most 1 | 0.014 | 0.011 | 0.043 | extracted core | met |
-| active_current (uA) | at most 400, tt | 139.3 | | | extracted core | met |
+| wakeup (us) | at most 4 | 2.52 | 3.03 | 3.14 | extracted core | met |
+| wakeup_ff_cold (us, own row, ff, 3.6 V, -40 C) | at most 4 | | | 2.71 | extracted core | met |
+| wakeup_ff_cold_low_supply (us, own row, ff, 3.0 V, -40 C) | at most 4 | | | 2.25 | extracted core | met |
+| pd_current (uA), worst of three clock cases | at most 1 | 0.014 | 0.011 | 0.045 | extracted core | met |
+| active_current (uA) | at most 400, tt | 153.2 | | | extracted core | met |
 | hd3 and hd3_stretch (dBc) | at most -50 and -60 | -81.5 | -83.3 | -76.7 | extracted core | met |
 | hd3_mismatch (dBc), worst of 30 | at most -45, tt | -79.7 | | | extracted core | met |
-| cmfb1_pm (deg) | at least 55 | 69.1 | 71.2 | 65.5 | extracted core | met |
-| cmfb2_pm (deg) | at least 55 | 78.9 | 79.8 | 78.1 | extracted core | met |
-| function_tt, function (%FS) | at most 3 | 0.041 | 0.086 | 0.098 | extracted core | met |
-| function_swing (own row) | at most 1.6 | 1.25 | 1.35 | 1.11 | extracted core | met |
-| cmp_offset (mV), sigma of 30 | at most 10, tt | 7.23 | | | schematic | met |
+| cmfb1_pm (deg) | at least 55 | 69.1 | 71.0 | 66.1 | extracted core | met |
+| cmfb2_pm (deg) | at least 55 | 78.9 | 81.0 | 77.1 | extracted core | met |
+| function_tt, function (%FS) | at most 3 | 0.077 | 0.151 | 0.077 | extracted core | met |
+| function_swing (own row) | at most 1.6 | 1.26 | 1.36 | 1.13 | extracted core | met |
+| dout_delay (ns, own row) | at most 30 | 2.06 | 2.96 | 1.89 | extracted core | met |
+| cmp_offset (mV), sigma of 30 | at most 10, tt | 7.38 | | | schematic | met |
 | overrange_foldback (%FS, own row) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| overrange_recovery (%FS, own row) | at most 3 | 0.016 | 0.226 | 0.062 | extracted core | met |
-| sndr (dB), -6 dBFS, 4 kHz | at least 48 at the worst corner | 60.0 | 63.0 | 55.6 | model | met |
-| sndr_stretch (dB) | at least 58, gates nothing | 60.0 | 63.0 | 55.6 | model | missed at ff_hot |
-| agreement (%FS), model against transistors | at most 3, tt | 0.027 | | | extracted core and model | met |
+| overrange_recovery (%FS, own row) | at most 3 | 0.162 | 0.031 | 0.037 | extracted core | met |
+| overrange_model (decisions, own row) | at most 8, tt | 7 | | | extracted core and model | met |
+| gain_drift (%, own row), bandgap iref | at most 3 (stretch 1) | 0.40 | 0.37 | 0.47 | extracted core, block runs | met |
+| gain_drift_mismatch (%, own row), worst of 30 | at most 3, tt | 1.49 | | | extracted core, block runs | met |
+| gain_spread (%, own row), g at 27 C against 0.4518 | at most 5 | 0.01 | 1.13 | 1.32 | extracted core, block runs | met |
+| sndr (dB), -6 dBFS, 4 kHz | at least 48 at the worst corner | 59.2 | 62.2 | 55.3 | model | met |
+| sndr_stretch (dB) | at least 58, gates nothing | 59.2 | 62.2 | 55.3 | model | missed at ff_hot |
+| agreement (%FS), model against transistors | at most 3, tt | 0.126 | | | extracted core and model | met |
+| agreement_offsets (%FS, own row), 20 mV and 10 mV planted | at most 3, tt | 0.041 | | | extracted core and model | met |
 | decim_bench, mismatches on RTL and routed netlist | 0, tt | 0 | | | Icarus | met |
 | decim_reset, unknown output bits | 0, tt | 0 | | | Icarus | met |
 | flow_route, routing violations | 0, tt | 0 | | | stock OpenROAD flow | met |
@@ -103,12 +106,13 @@ The drawn core (`signoff run signoff/athlix_gm_core.toml`, same run): DRC clean,
 match, 86,622 um2 as signoff measures it (357.9 by 241.7 um with its guard ring), HD3 after
 extraction -81.5, -83.3 and -76.7 dBc at tt, ss_cold and ff_hot, the layout fault caught by LVS.
 
-Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy:
+Five planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | swapped_inner_feedback | the second DAC's outputs swapped in athlix_dsm | wakeup row, 20.1 us, never settled, at every corner |
-| dac_inner_tail_long | the second DAC tail drawn 50 um long for 5 um, so the model's Id2 falls to 0.15 uA | sndr row, 40.0 to 43.8 dB at every corner |
+| dac_inner_tail_long | the second DAC tail drawn 50 um long for 5 um, so the model's Id2 falls | sndr row, 38.8 to 39.9 dB at every corner |
+| gain_chain_resistor_short | a chain resistor of the gain cell drawn 5.04 um for 504 um | gain_drift row, 6.3 to 6.5% at every corner |
 | gm_core_pair_b_unswapped | pair B's inputs not swapped in the drawn core | LVS of `signoff/athlix_gm_core.toml` |
 | data_ready_one_word_early | data_ready rises with the third word | decim_bench row, 5,530 mismatches on the RTL |
 
@@ -116,35 +120,43 @@ Figures that explain them (same run unless named):
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| gm1 (uS) | 1.36 | 1.79 | 0.91 | extracted core, function bench's block run |
-| g = gm1 0.4 V / Id1 | 0.45 | 0.60 | 0.30 | extracted core, function bench |
-| Id1 (uA) | 1.20 | 1.20 | 1.20 | schematic DAC and bias, function bench |
-| first and second integrator DC gain | 994, 384 | 1189, 378 | 561, 380 | extracted core, function bench |
-| input offset over 30 samples (mV) | sigma 37.2, worst 93.0 | | | extracted core, hd3 bench |
-| HD2, worst of 30 samples (dBc) | -64.6 | | | extracted core, hd3 bench |
-| comparator offset, worst of 30 samples (mV) | -15.8 | | | schematic, cmp_offset bench |
-| power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.043, 0.031, 0.028 | extracted core, supply bench |
+| gm1 (uS) | 1.357 | 1.794 | 0.912 | extracted core, function bench's block run |
+| Id1 (uA), fixed 5 uA iref | 1.182 | 1.695 | 0.734 | schematic DAC and gain cell, function bench |
+| g = gm1 0.4 V / Id1, fixed 5 uA iref | 0.459 | 0.423 | 0.497 | function bench |
+| g at -40, 27, 125 C, bandgap iref | 0.4514, 0.4518, 0.4518 | 0.4567, 0.4569, 0.4570 | 0.4453, 0.4458, 0.4457 | gain bench |
+| first and second integrator DC gain | 685, 373 | 683, 357 | 530, 401 | extracted core, function bench |
+| cmc in the hd3 run (V) | 1.11 | 1.35 | 0.86 | extracted core, hd3 bench |
+| input offset over 30 samples (mV) | sigma 34.0, worst -91.3 | | | extracted core, hd3 bench |
+| HD2, worst of 30 samples (dBc) | -61.6 | | | extracted core, hd3 bench |
+| comparator offset, worst of 30 samples (mV) | -16.2 | | | schematic, cmp_offset bench, second integrator's load |
+| power-down current running, stopped high, stopped low (uA) | 0.014, 0.005, 0.003 | 0.011, 0.004, 0.002 | 0.045, 0.032, 0.030 | extracted core, supply bench |
 | vddl current, active and power-down (uA) | 0.050, 0.012 | 0.044, 0.010 | 0.061, 0.015 | extracted core, supply bench |
-| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 171 | 122 | 286 | extracted core, sndr bench's .noise run, outputs held at vcm |
-| SNDR without the input noise (dB) | 76.4 | 79.2 | 73.8 | model with parameters from the extracted core, sndr bench |
-| SNDR, worst of 30 mismatch samples (dB) | 55.7 | | | model with parameters from the extracted core, `make sndr-mismatch` recorded on 146db51 |
+| input noise, 10 Hz to 4 kHz (uV rms, estimate) | 187.5 | 132.8 | 295.3 | extracted core, sndr bench's .noise run |
+| SNDR without the input noise (dB) | 77.2 | 78.0 | 75.0 | model with parameters from the extracted core, sndr bench |
+| SNDR, worst of 30 mismatch samples (dB) | 57.7 | | | model, `make sndr-mismatch` recorded on f4240e9 (C2 10 pF) |
+| model clip current, V1 and V2 limits | 1.70 uA, 1.57 V, 2.71 V | 2.18 uA, 1.77 V, 2.62 V | 1.25 uA, 1.67 V, 2.78 V | block runs, sndr bench |
 | LU.b, worst distance to a substrate tie (um) | 11.2 | | | `make layout-rules` recorded on 5a0f599, drawn core |
 
+The gain over temperature was chosen by a DC comparison of two ways to make it hold
+(`make gain-options`, `doc/records/gain_options.csv`, schematic, recorded on f4240e9): a
+constant-gm bias of the core left 4.1 to 4.4% of drift (6.5% in the worst of 30 samples), the
+gain cell 0.05 to 0.13% (1.2%). The design notes give the reasons.
+
 At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
-run on f1ee91d's netlists, extracted core) every row held: wake-up 2.23 to 3.34 us, power-down
-current at most 0.043 uA, HD3 -74.0 dBc or better, common-mode margins 65.8 degrees or more and
-comparator offset sigma at most 7.6 mV over 10 samples.
+CROSSINGS_RUN) CROSSINGS_RESULT
 
 A long transistor run of the whole modulator (`make long-run`, tt, extracted core, a -6 dBFS
-tone at 1250 Hz over 4096 cycles, `doc/records/long_run.csv`, transistors on the delivered
-netlists and the model of 146db51) gives sinc3 words within 0.087 %FS of the model's
-on the same record, and a sine-fit SNDR of 84.2 dB against the model's 83.1 dB, both without
-input noise. SNDR against input level at ff_hot (model, `make sndr-level` recorded on 146db51)
-is in `doc/records/sndr_level.csv`.
+tone at 1250 Hz over 4096 cycles, `doc/records/long_run.csv`, on the netlists of f1ee91d, before
+the gain cell, and the model of 146db51) gave sinc3 words within 0.087 %FS of the model's on the
+same record. It was not rerun on these netlists. SNDR against input level at ff_hot (model,
+`make sndr-level` recorded on 146db51, before the gain cell) is in `doc/records/sndr_level.csv`.
 
-In the sign-off run of fcbd207, as in that of f1ee91d, gear integration stopped on a NaN in the
-supply deck at ss_cold, which then ran with the trapezoidal rule (see `doc/design_notes.rst`);
-every other whole-circuit run of that sign-off ran with gear.
+Whole-circuit runs integrate with gear. ngspice now and then stops such a run on a NaN
+('timestep too small') at a sharp clock or pre edge, so a stopped run is run once more with the
+trapezoidal rule, and once more with gear at half the maximum step; the bench's log says so, and
+each stopped run's log is kept. In the run of ba98299 the wakeup deck at ff_hot, at ff and
+-40 C (3.6 and 3.0 V) and the positive over-range run at tt finished only at the
+third attempt, and the wakeup deck at ss_cold and one agreement run at tt at the second.
 
 ## Sign-off
 
@@ -154,7 +166,7 @@ failed is on the pending list `signoff/pending`. The locked rows are in
 `signoff/athlix.limits.toml` and `signoff/athlix_gm_core.limits.toml`, which the two
 configurations include. `.ci/run` runs the tests, builds the core's GDS and extraction and the
 decimator's routed netlist (`make flow`), and then runs both configurations. The pending list
-holds two rows: the stretch SNDR, missed at ff_hot (55.6 dB against 58, model), and the kit's
+holds two rows: the stretch SNDR, missed at ff_hot (55.3 dB against 58, model), and the kit's
 wide-line space rules, which the project's own measurement stands beside (a 'tool:' row).
 
 The models configuration simulates the core from Magic's extraction with its parallel units merged
@@ -162,11 +174,9 @@ as fingers, its shorted dummies dropped and parasitic capacitors under 1 fF left
 (`scripts/athlix/merge_units.py`, 95% of the capacitance kept); whole-circuit runs then take
 half the time. The core's own configuration simulates Magic's netlist as it is.
 
-The whole-circuit benches (wakeup, supply, function, overrange) drive clk and en through an
-inverter pair of the kit's devices (`bench/drivers.spice`) and integrate with gear. At -40 C
-ngspice now and then stops such a run on a NaN ('timestep too small'), so a stopped run is run
-once more with the trapezoidal rule; the bench's log says so, and the first run's log is kept as
-NAME.gear.log. The wakeup and supply decks run this way through `bench/deck.py`.
+The whole-circuit benches (wakeup, supply, function, overrange, agreement) drive clk and en
+through an inverter pair of the kit's devices (`bench/drivers.spice`) and run as described under
+Results; the wakeup and supply decks through `bench/deck.py`.
 
 ## Use
 
