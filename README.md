@@ -143,7 +143,11 @@ constant-gm bias of the core left 4.1 to 4.4% of drift (6.5% in the worst of 30 
 gain cell 0.05 to 0.13% (1.2%). The design notes give the reasons.
 
 At the crossings of the specification's ranges (`make crossings`, `doc/records/crossings.csv`,
-CROSSINGS_RUN) CROSSINGS_RESULT
+run on ba98299's netlists, extracted core) every row held: wake-up 2.25 to 3.33 us, power-down
+current at most 0.045 uA, HD3 -74.0 dBc or better, common-mode margins 66.4 degrees or more,
+comparator offset sigma at most 7.8 mV over 10 samples, gain drift at most 0.67% and gain spread
+at most 2.6%. The first pass of that record, with C2 at 10 pF, did not settle at ff, wcs
+passives, -40 C, which set C2 to 15 pF.
 
 A long transistor run of the whole modulator (`make long-run`, tt, extracted core, a -6 dBFS
 tone at 1250 Hz over 4096 cycles, `doc/records/long_run.csv`, on the netlists of f1ee91d, before
