@@ -68,7 +68,8 @@ cores, 237 tests passed), which ended SIGNOFF PASS for both `signoff/athlix.toml
 simulated from its extraction and every other block from its schematic; signoff's own table
 calls such a run schematic, after its weakest netlist. Every block run of the first integrator
 holds only its differential output, so its own common-mode loop sets cmc. The datasheet,
-`doc/datasheet.rst`, gives the same figures.
+`doc/datasheet.rst`, gives the same figures. The clean-clone run of a268ae6, which adds the docs,
+the transfer plot and the crossings record, gave the same figures and verdicts in 26.7 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
