@@ -65,7 +65,9 @@ Pins
    * - ``dout``
      - athlix_dsm
      - 1.2 V
-     - modulator bit, settled within 3.0 ns of the rising clock edge (at most 30 ns), 0 in power-down
+     - modulator bit, changes within 30 ns of the rising clock edge (dout_delay; 1.89 to
+       2.96 ns at the three corners, longer at slow process, 125 C and low supplies, and with
+       small comparator inputs), 0 in power-down
    * - ``clk_l``, ``en_l``
      - athlix_dsm
      - 1.2 V

@@ -452,6 +452,12 @@ they name another run.
      - The comment gives the two 356 kOhm halves and 4.6 uA at 3.3 V (operating point at tt).
        The records' headers were corrected by hand and say so.
      - ``netlist/athlix_bias.spice``; ``doc/records/hd3_sweep*.csv``.
+   * - R12f
+     - README and datasheet gave dout 3 ns after the edge without conditions, and at ss, 125 C
+       and low supplies it is longer.
+     - minor
+     - Both state the 30 ns bound and the three corners' figures.
+     - README and datasheet pin tables.
 
 Review of the gain cell
 -----------------------
