@@ -66,8 +66,8 @@ Pins
      - athlix_dsm
      - 1.2 V
      - modulator bit, changes within 30 ns of the rising clock edge (dout_delay; 1.89 to
-       2.96 ns at the three corners, longer at slow process, 125 C and low supplies, and with
-       small comparator inputs), 0 in power-down
+       2.96 ns at the three corners, extracted core, clean-clone run of ba98299, longer at slow
+       process, 125 C and low supplies, and with small comparator inputs), 0 in power-down
    * - ``clk_l``, ``en_l``
      - athlix_dsm
      - 1.2 V

@@ -55,7 +55,7 @@ core alone: DRC, LVS, extraction and its HD3 row). The datasheet is `doc/datashe
 | clk | 3.3 V, 1.024 MHz | the comparator decides on the rising edge |
 | en | 3.3 V, asynchronous | high converts, low powers down |
 | iref | 5 uA into the pin | from a source fed from vdd and switched with en; the gain holds when it is a bandgap voltage over an on-chip rppd |
-| dout, clk_l, en_l | 1.2 V | dout changes within 30 ns of the rising clock edge (dout_delay; 1.89 to 2.96 ns at the three corners, longer at slow process, 125 C and low supplies, and with small comparator inputs) |
+| dout, clk_l, en_l | 1.2 V | dout changes within 30 ns of the rising clock edge (dout_delay; 1.89 to 2.96 ns at the three corners, extracted core, clean-clone run of ba98299, longer at slow process, 125 C and low supplies, and with small comparator inputs) |
 | vdd, vddl, vss | 3.3 V, 1.2 V, ground | |
 | rst_n (athlix_sinc3) | 1.2 V | asynchronous chip reset |
 | data[21:0], data_strobe, data_ready (athlix_sinc3) | 1.2 V | word every 128 periods; ready from the fourth word after enable |
