@@ -24,6 +24,10 @@ RECOVERED_AFTER = 24
 RAMP = 50e-9
 VFS = 0.4
 
+# Hang guard for one ngspice attempt. A 255 us run at half the maximum step took 19 minutes on
+# a quiet machine and runs longer beside the rest of sign-off.
+ATTEMPT_MINUTES = 60
+
 
 def schedule(sign):
     """Return (input, first cycle, cycles measured) for each level after the window start.
@@ -128,7 +132,8 @@ def measure(argv):
     note("whole-circuit runs and the model's block runs")
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(whole, folder, f"over_{'p' if sign > 0 else 'm'}",
-                            input_sources(sign), stop_time()) for sign in (1, -1)]
+                            input_sources(sign), stop_time(), ATTEMPT_MINUTES)
+                for sign in (1, -1)]
         parameters, extracted = pool.submit(model.extract, folder / "blocks").result()
         waves = [job.result() for job in runs]
     figures = {"gm1": parameters["GM1"], "id1": parameters["ID1"], "c1": parameters["C1"]}
